@@ -5,11 +5,16 @@ BUILD := build
 
 all: rtl
 
-rtl: $(BUILD)/cal_ctrl_cosim.vvp
+rtl: $(BUILD)/cal_ctrl_cosim.vvp $(BUILD)/cal_ctrl_cosim_quick.vvp
 
 $(BUILD)/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
+
+# the trim bench starts from the settled calibration state, so its controller waits four clocks
+$(BUILD)/cal_ctrl_cosim_quick.vvp: rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Pcal_ctrl_cosim.START_WAIT=4 -o $@ $^
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,15 +10,15 @@ vsupply supply 0 pwl(0 0 200n {vdd})
 rsupply supply vdd 0.5
 cdecouple vdd 0 1n
 
-* references and bias
-vrefl refl_src 0 0.760
-vrefh refh_src 0 0.824
+* references and bias, rising with the supply as a board's would
+vrefl refl_src 0 pwl(0 0 200n 0.760)
+vrefh refh_src 0 pwl(0 0 200n 0.824)
 rrefl refl_src vrefl 50
 rrefh refh_src vrefh 50
 ibias 0 ibias_pin pwl(0 0 200n 10u)
 
-* 40 MHz clock and reset through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 250n 0.5n 0.5n 12n 25n)
+* 40 MHz clock and reset through 50 ohm; the clock stops after DONE, near 3.8 us
+vclk clk_src 0 pulse(0 {vdd} 250n 0.5n 0.5n 12n 25n 146)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 300n 0 300.5n {vdd})
 rrst rst_src rst_n 50

@@ -1,18 +1,16 @@
-nestrak pileup: a 5 fC hit alone, then 250 ns after a 100 fC hit
-.include $ROOT/benches/channel_env.sp
-.model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl_cosim.vvp"]
+nestrak pileup: a 5 fC hit alone, then 250 ns after a 100 fC hit, thresholds at their nominal codes
+.include $ROOT/benches/operation_env.sp
 
 ihits det 0 pwl(0 0
-+ 3600n 0 3601n 1.667u 3603n 1.667u 3604n 0
-+ 4200n 0 4201n 33.33u 4203n 33.33u 4204n 0
-+ 4450n 0 4451n 1.667u 4453n 1.667u 4454n 0)
++ 300n 0 301n 1.667u 303n 1.667u 304n 0
++ 900n 0 901n 33.33u 903n 33.33u 904n 0
++ 1150n 0 1151n 1.667u 1153n 1.667u 1154n 0)
 
-.options reltol=1e-3
-.tran 0.2n 4800n
+.tran 1n 1300n
 .control
 set num_threads=1
-save v(cmp1) v(done)
+save v(cmp1) v(cal)
 run
-wrdata pileup.dat v(cmp1) v(done)
+wrdata pileup.dat v(cmp1) v(cal)
 .endc
 .end

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "flow"
 LIBRARIES = ["slow_1p08V_125C", "fast_1p32V_m40C"]
 
 
@@ -20,15 +19,16 @@ def last_count(log, pattern):
 def main():
     flow_home = Path(os.environ["FLOW_HOME"])
     platform = flow_home / "platforms" / "ihp-sg13g2"
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     environment = dict(os.environ, TMPDIR="/tmp")
-    with open(WORK / "make.log", "w") as log:
+    with open(work / "make.log", "w") as log:
         subprocess.run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-                        f"WORK_HOME={WORK}", f"NUM_CORES={os.cpu_count() or 2}"],
-                       cwd=WORK, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True, timeout=3600)
-    logs = WORK / "logs" / "ihp-sg13g2" / "cal_ctrl" / "base"
-    results = WORK / "results" / "ihp-sg13g2" / "cal_ctrl" / "base"
+                        f"WORK_HOME={work}", f"NUM_CORES={os.cpu_count() or 2}"],
+                       cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment, check=True, timeout=3600)
+    logs = work / "logs" / "ihp-sg13g2" / "cal_ctrl" / "base"
+    results = work / "results" / "ihp-sg13g2" / "cal_ctrl" / "base"
     routing = last_count(logs / "5_2_route.log", r"Number of violations = (\d+)")
     antenna = last_count(logs / "5_2_route.log", r"Found (\d+) net violations")
     print(f"# routing {routing}, antenna {antenna}")
@@ -38,7 +38,7 @@ def main():
     for library in LIBRARIES:
         environment.update(LIBERTY=str(platform / "lib" / f"sg13g2_stdcell_{library}.lib"),
                            RESULTS=str(results), PLATFORM_DIR=str(platform))
-        result = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "flow" / "sta.tcl")], cwd=WORK,
+        result = subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "flow" / "sta.tcl")], cwd=work,
                                 capture_output=True, text=True, env=environment, check=True, timeout=600)
         for name in slacks:
             values = re.findall(rf"^{name} = ([-0-9.]+)$", result.stdout, re.M)

@@ -7,21 +7,27 @@ from pathlib import Path
 
 import numpy as np
 
+from nestrak.channel import excursion
 from nestrak.noise import integrated_rms
 from nestrak.spicedata import read_wrdata
 from nestrak.spicerun import ROOT, deck_text, run_ngspice
 from nestrak.waveform import MeasureError
 
 CLOCK = 25e-9
-CLOCK_START = 250e-9
-RESET_RELEASE = 300e-9
-NOISE_STEP = 5e-9
+CLOCK_START = 25e-9
+RESET_RELEASE = 40e-9
+NOISE_STEP = 10e-9
 # comparator input noise budget, added to the calibration-state figure because .noise between SHOUT and TH leaves it out
 COMPARATOR_NOISE = 0.1e-3
-READ_START = 3.7e-6
-READ_STEP = 150e-9
-READ_ITERATIONS = 8
+# the quick-start controller raises DONE about 103 clocks after reset release; clock and noise stop after it
+STIMULUS_STOP = 2.75e-6
+READ_START = 3.0e-6
+READ_STEP = 80e-9
+READ_ITERATIONS = 7
 READ_SPAN = 12e-3
+CHECK_STEP = 150e-9
+CHECK_OFFSET = 0.1e-3
+STATIONARY = 0.1e-3
 NOMINAL_CODES = (34, 24)
 TARGETS = (-5e-3, -15e-3)
 
@@ -60,38 +66,55 @@ def noise_pwl(rng, rms, stop):
     return pwl(times, values)
 
 
+def hold(lines, step):
+    lines += [f"let stop_at = stop_at + {step}", "delete all", "stop when time > $&stop_at", "resume"]
+
+
 def readout_control():
-    lines = [".control", "set num_threads=1", f"stop when time > {READ_START}",
-             f"tran 0.2n {READ_START + (READ_ITERATIONS + 2) * READ_STEP}",
+    """Bisection of a static offset at each comparator input, then the found flip point held at +-CHECK_OFFSET."""
+    end = READ_START + READ_ITERATIONS * READ_STEP + 2 * CHECK_STEP
+    lines = [".control", "set num_threads=1", f"stop when time > {READ_START}", f"tran 1n {end} 0 5n",
              "let half = v(vdd)[length(v(vdd))-1] / 2",
              "let done_level = v(done)[length(v(done))-1]",
              "let err_level = v(cal_err)[length(v(cal_err))-1]",
              "echo \"done_level = $&done_level\"", "echo \"err_level = $&err_level\"",
-             "echo \"half = $&half\"",
-             "let baseline = v(shout)[length(v(shout))-1]", "echo \"baseline = $&baseline\""]
+             "echo \"half = $&half\"", f"let stop_at = {READ_START}"]
     for k, target in zip((1, 2), TARGETS):
         lines += [f"let low{k} = {target - READ_SPAN / 2}", f"let high{k} = {target + READ_SPAN / 2}"]
-    lines.append(f"let stop_at = {READ_START}")
     lines.append(f"repeat {READ_ITERATIONS}")
     for k in (1, 2):
         lines += [f"  let mid{k} = (low{k} + high{k}) / 2", f"  alter vprobe{k} dc = $&mid{k}"]
-    lines += [f"  let stop_at = stop_at + {READ_STEP}", "  delete all", "  stop when time > $&stop_at", "  resume"]
+    hold(lines, READ_STEP)
     for k in (1, 2):
         # fired means the signal at this offset is below the threshold, so the flip point lies above
         lines += [f"  let out{k} = v(cmp{k})[length(v(cmp{k}))-1]",
-                  f"  echo \"# probe {k} at $&mid{k}: $&out{k}\"",
                   f"  if out{k} > half", f"    let low{k} = mid{k}", "  else", f"    let high{k} = mid{k}", "  end"]
     lines.append("end")
     for k in (1, 2):
+        lines += [f"let flip{k} = (low{k} + high{k}) / 2", f"echo \"flip{k} = $&flip{k}\""]
+    for side, sign in (("above", 1), ("below", -1)):
+        for k in (1, 2):
+            lines += [f"let probe{k} = flip{k} + {sign * CHECK_OFFSET}", f"alter vprobe{k} dc = $&probe{k}"]
+        hold(lines, CHECK_STEP)
+        for k in (1, 2):
+            lines += [f"let {side}{k} = v(cmp{k})[length(v(cmp{k}))-1]", f"echo \"{side}{k} = $&{side}{k}\""]
+    for k in (1, 2):
         code = NOMINAL_CODES[k - 1]
-        lines += [f"let flip{k} = (low{k} + high{k}) / 2", f"echo \"flip{k} = $&flip{k}\"",
-                  f"let th{k} = v(th{k})[length(v(th{k}))-1]", f"echo \"th{k} = $&th{k}\"",
-                  f"let bottom{k} = v(xdac{k}.l0)[length(v(xdac{k}.l0))-1]", f"echo \"bottom{k} = $&bottom{k}\"",
-                  f"let top{k} = v(xdac{k}.l63)[length(v(xdac{k}.l63))-1]", f"echo \"top{k} = $&top{k}\"",
-                  f"let nominal{k} = v(xdac{k}.l{code})[length(v(xdac{k}.l{code}))-1]",
-                  f"echo \"nominal{k} = $&nominal{k}\""]
-    lines.append(".endc")
+        for name, node in ((f"th{k}", f"th{k}"), (f"bottom{k}", f"xdac{k}.l0"), (f"top{k}", f"xdac{k}.l63"),
+                           (f"nominal{k}", f"xdac{k}.l{code}")):
+            lines += [f"let {name} = v({node})[length(v({node}))-1]", f"echo \"{name} = $&{name}\""]
+    lines += ["wrdata trim_shout.dat v(shout)", ".endc"]
     return "\n".join(lines)
+
+
+def read_checks(found):
+    """The comparators must answer both sides of each found flip point."""
+    for k in (1, 2):
+        for name in (f"above{k}", f"below{k}"):
+            if name not in found:
+                raise MeasureError(f"read-out printed no {name}")
+        if found[f"above{k}"] > found["half"] or found[f"below{k}"] < found["half"]:
+            raise MeasureError(f"comparator {k} does not read both states 0.1 mV either side of its flip point")
 
 
 def threshold_report(found):
@@ -117,7 +140,7 @@ def threshold_report(found):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     # ivlng misreads a path with a dot in a folder name, so the controller runs from a plain local copy
-    shutil.copyfile(ROOT / "build" / "cal_ctrl_cosim.vvp", folder / "cosim_ctrl")
+    shutil.copyfile(ROOT / "build" / "cal_ctrl_cosim_quick.vvp", folder / "cosim_ctrl")
     vdd = float(os.environ["SIGNOFF_VDD"])
     # a nominal run without mismatch has no seed of its own
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -131,19 +154,24 @@ def main():
     print(f"# calibration-state noise {calibration * 1e3:.4f} mV rms, injected {rms * 1e3:.4f} mV rms")
 
     rng = np.random.default_rng(seed)
-    stop = READ_START - 0.3e-6
     stimulus = "\n".join([
-        f"vclk clk_src 0 {clock_pwl(vdd, stop)}",
+        f"vclk clk_src 0 {clock_pwl(vdd, STIMULUS_STOP)}",
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})",
-        f"vnoise1 shout sig1_n {noise_pwl(rng, rms, stop)}",
-        f"vnoise2 shout sig2_n {noise_pwl(rng, rms, stop)}",
+        f"vnoise1 shout sig1_n {noise_pwl(rng, rms, STIMULUS_STOP)}",
+        f"vnoise2 shout sig2_n {noise_pwl(rng, rms, STIMULUS_STOP)}",
     ])
-    body = deck_text("trim.sp", vdd).replace(str(ROOT / "build" / "cal_ctrl_cosim.vvp"), "./cosim_ctrl")
+    body = deck_text("trim.sp", vdd).replace(str(ROOT / "build" / "cal_ctrl_cosim_quick.vvp"), "./cosim_ctrl")
     output = run_ngspice(folder, "trim_run.sp", preamble + body + stimulus + "\n" + readout_control() + "\n.end\n")
     found = figures(output)
     if found.get("done_level", 0) < found.get("half", 1):
         raise MeasureError("DONE was not raised before the read-out")
     print(f"cal_err = {int(found['err_level'] > found['half'])}")
+    time, (shout,) = read_wrdata(folder / "trim_shout.dat", 1)
+    drift = excursion(time, shout, READ_START, time[-1], READ_STEP)
+    print(f"# baseline moved {drift * 1e3:.4f} mV over the read-out")
+    if drift > STATIONARY:
+        raise MeasureError(f"the baseline moved {drift * 1e3:.3f} mV during the read-out")
+    read_checks(found)
     for name, value in threshold_report(found).items():
         print(f"{name} = {value:.4f}")
 

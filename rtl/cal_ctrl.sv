@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module cal_ctrl #(
-    parameter int START_WAIT = 16,
+    parameter int START_WAIT = 40,
     parameter int SETTLE = 6,
     parameter int END_WAIT = 41
 ) (
@@ -30,6 +30,15 @@ module cal_ctrl #(
 
   state_t state;
 
+  localparam int LONGEST_WAIT = (START_WAIT > SETTLE) ? ((START_WAIT > END_WAIT) ? START_WAIT : END_WAIT)
+                                                      : ((SETTLE > END_WAIT) ? SETTLE : END_WAIT);
+  localparam int COUNT_BITS = $clog2(LONGEST_WAIT + 1);
+
+  // a wait of zero would compare the count against -1 and never end
+  if (START_WAIT < 1 || SETTLE < 1 || END_WAIT < 1) begin : wait_check
+    $error("cal_ctrl: every wait must last at least one clock");
+  end
+
   // comparator synchronisers
   logic [1:0] sync1, sync2;
 
@@ -43,7 +52,7 @@ module cal_ctrl #(
     end
   end
 
-  logic [6:0] count;
+  logic [COUNT_BITS-1:0] count;
   logic [2:0] bit_index;
   logic [1:0] votes1, votes2;
   logic [1:0] vote_count;
@@ -83,8 +92,8 @@ module cal_ctrl #(
     end else begin
       case (state)
         START: begin
-          count <= count + 7'd1;
-          if (count == 7'(START_WAIT - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(START_WAIT - 1)) begin
             state <= TRIAL;
             count <= '0;
             code1 <= 6'd32;
@@ -94,8 +103,8 @@ module cal_ctrl #(
 
         // ladder and comparator settle, then the synchroniser fills
         TRIAL: begin
-          count <= count + 7'd1;
-          if (count == 7'(SETTLE - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(SETTLE - 1)) begin
             state <= VOTE;
             count <= '0;
             votes1 <= '0;
@@ -134,8 +143,8 @@ module cal_ctrl #(
 
         // baseline recovers with the servo still fast
         RELEASE: begin
-          count <= count + 7'd1;
-          if (count == 7'(END_WAIT - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(END_WAIT - 1)) begin
             fast <= 1'b0;
             state <= SLOW;
           end

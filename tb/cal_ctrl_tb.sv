@@ -13,6 +13,16 @@ module cal_ctrl_tb;
 
   cal_ctrl dut (.*);
 
+  // a start-up wait past the old 7-bit count, which must neither wrap nor end early
+  localparam int LONG_WAIT = 300;
+  logic [5:0] long_code1, long_code2;
+  logic long_cal, long_park, long_fast, long_done, long_cal_err;
+
+  cal_ctrl #(.START_WAIT(LONG_WAIT)) long_wait (
+      .clk, .rst_n, .cmp1, .cmp2, .code1(long_code1), .code2(long_code2), .cal(long_cal), .park(long_park),
+      .fast(long_fast), .done(long_done), .cal_err(long_cal_err)
+  );
+
   always #12.5 clk = ~clk;
 
   real offset1, offset2, noise_mv;
@@ -43,8 +53,10 @@ module cal_ctrl_tb;
     end
   endtask
 
+  integer clocks_to_done;
+
   task automatic calibrate(input real first, input real second, input real sigma);
-    time park_fall, fast_fall;
+    time park_fall, fast_fall, start;
     offset1 = first;
     offset2 = second;
     noise_mv = sigma;
@@ -52,6 +64,7 @@ module cal_ctrl_tb;
     repeat (2) @(posedge clk);
     check(cal && park && fast && !done && !cal_err, "reset state");
     #3 rst_n = 1'b1;
+    start = $time;
     fork
       begin
         @(negedge park) park_fall = $time;
@@ -71,6 +84,31 @@ module cal_ctrl_tb;
     @(posedge clk);
     @(posedge clk);
     check(done && !park && !fast && !cal, "done state");
+    clocks_to_done = ($time - start + 3) / 25;
+  endtask
+
+  // the long-wait controller follows the same search, later by the difference of the waits
+  task automatic check_long_wait();
+    time short_done, long_done_at;
+    offset1 = 2.0;
+    offset2 = -3.0;
+    noise_mv = 0.0;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b1;
+    @(posedge done) short_done = $time;
+    check(!long_done && long_park, "long wait ends early");
+    fork
+      @(posedge long_done) long_done_at = $time;
+      begin
+        repeat (LONG_WAIT + 200) @(posedge clk);
+        check(0, "long wait never ends");
+      end
+    join_any
+    disable fork;
+    check(long_done_at - short_done == (LONG_WAIT - dut.START_WAIT) * 25,
+          $sformatf("long wait took %0d clocks more, not %0d", (long_done_at - short_done) / 25,
+                    LONG_WAIT - dut.START_WAIT));
   endtask
 
   // error of an operating threshold against its target below the baseline, mV
@@ -103,6 +141,9 @@ module cal_ctrl_tb;
       calibrate(k / 10.0, -k / 12.0, 0.0);
       judge(0.0);
     end
+
+    $display("clocks from reset release to done: %0d", clocks_to_done);
+    check_long_wait();
 
     // flip code below 15 and a comparator that never fires
     calibrate(30.0, 0.0, 0.0);

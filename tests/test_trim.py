@@ -37,3 +37,15 @@ def test_missing_value_fails():
     del values["top2"]
     with pytest.raises(MeasureError):
         threshold_report(values)
+
+
+def test_flip_point_read_on_both_sides():
+    from nestrak.bench_trim import read_checks
+    answered = {"half": 0.6, "above1": 0.0, "below1": 1.2, "above2": 0.0, "below2": 1.2}
+    read_checks(answered)
+    # a comparator stuck fired, or one whose read is swapped, fails
+    for name, value in (("above1", 1.2), ("below2", 0.0)):
+        with pytest.raises(MeasureError):
+            read_checks(dict(answered, **{name: value}))
+    with pytest.raises(MeasureError):
+        read_checks({key: value for key, value in answered.items() if key != "below1"})
