@@ -1,6 +1,7 @@
 * whole channel after power-up: frontend, controller, supply ramp, references, clock and tube
 * the deck adds ihits, the charge drawn out of node det
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/benches/logic_cells.sp
 .include $ROOT/benches/cosim/cal_ctrl.sp

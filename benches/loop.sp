@@ -1,5 +1,6 @@
 nestrak loop: Tian probes at the preamplifier, shaper op-amp and servo loop breaks
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 
 vsupply vdd 0 {vdd}
 vrefl refl_src 0 0.760

@@ -1,5 +1,6 @@
 nestrak model chain: preamplifier, shaper and comparator loads with the reset open, one 20 fC hit
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 
 vsupply vdd 0 {vdd}
 vrefl refl_src 0 0.760

@@ -1,5 +1,6 @@
 nestrak model csa: preamplifier step response to a 1 fC hit, loaded by the shaper and comparators
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 
 vsupply vdd 0 {vdd}
 vrefl refl_src 0 0.760

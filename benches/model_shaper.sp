@@ -1,5 +1,6 @@
 nestrak model shaper: shaper transfer from CSAOUT to SHOUT with the preamplifier as source and comparator loads
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 
 vsupply vdd 0 {vdd}
 vrefl refl_src 0 0.760

@@ -1,6 +1,7 @@
 * channel for the noise runs: preamplifier, shaper, servo, bias, divider, both ladders and comparators
 * mode sets operation (0) or calibration (1) through vmode
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 .include $ROOT/benches/logic_cells.sp
 
 vsupply vdd 0 {vdd}

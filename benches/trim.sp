@@ -1,6 +1,7 @@
 nestrak trim: calibration-state channel with seeded noise, then a static read of both thresholds
 * nestrak.bench_trim adds the clock, the reset, the noise sources vnoise1 and vnoise2 and the read-out
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 .include $ROOT/benches/logic_cells.sp
 .include $ROOT/benches/cosim/cal_ctrl.sp
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_ctrl_cosim.vvp"]
