@@ -1,7 +1,8 @@
 PYTHON ?= python3
 BUILD := build
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl test signoff channel clean
+.PHONY: all rtl layout layout-png test signoff channel clean
 
 all: rtl
 
@@ -11,13 +12,23 @@ $(BUILD)/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv benches/cosim/cal_ctrl_cosim.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $^
 
+layout: $(BUILD)/layout/csa_core.gds
+
+$(BUILD)/layout/csa_core.gds: layout/csa_core.tcl layout/resistor_layers.py
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl > magic.log 2>&1
+	klayout -b -r layout/resistor_layers.py -rd gds=$@
+
+layout-png: layout
+	klayout -zz -r layout/csa_layout_png.py -rd gds=$(BUILD)/layout/csa_core.gds -rd png=doc/csa_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-channel: rtl
+channel: rtl layout
 	signoff sim signoff/nestrak.toml channel --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/nestrak.toml
 
 clean:

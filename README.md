@@ -60,17 +60,21 @@ same run.
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which names every row, part and fault not met or not built yet, with its reason.
 The configuration is `signoff/nestrak.toml`, which includes `signoff/nestrak.limits.toml`, an exact
-copy of the locked limits.
+copy of the locked limits. The drawn preamplifier core has its own configuration,
+`signoff/csa.toml` (DRC, LVS and its phase margin on the extracted layout alone), which includes
+`signoff/csa.limits.toml`.
 
 ## Set-up and use
 
 The machine needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, and Python 3 with numpy,
-scipy and pytest.
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and
+Python 3 with numpy, scipy and pytest.
 
 | Command | What it does |
 |---|---|
 | `make channel` | builds the controller for co-simulation and runs the whole channel at the typical corner, printing its figures |
+| `make layout` | draws the preamplifier core with Magic from `layout/csa_core.tcl` into `build/layout/csa_core.gds`, which every bench then simulates as extracted |
+| `make layout-png` | renders `doc/csa_layout.png` from that GDS |
 | `make test` | runs the pytest cases of the measurement code |
 | `make signoff` | runs `signoff run signoff/nestrak.toml` |
 | `.ci/run` | what CI runs: installs the Python packages, builds, tests and signs off every configuration |
@@ -80,6 +84,7 @@ scipy and pytest.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `frontend.sp` joins them |
+| `layout/` | the Magic script of the preamplifier core, the GDS fix-up for its resistors and the picture script |
 | `rtl/` | `cal_ctrl.sv`, the calibration controller |
 | `tb/` | the controller's self-checking and reset testbenches for Icarus |
 | `benches/` | ngspice testbenches; `benches/cosim/` holds the controller's d_cosim wrapper |
