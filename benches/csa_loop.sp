@@ -24,7 +24,7 @@ xcsa_bias csaref 0 0 ib_csa rep_out rep_fold pbf vbcf vbnf vbs nbf reset_on rese
 .control
 set num_threads=1
 op
-print v(csaout) v(inf)
+print v(csaout) v(csaref)
 alter vprobe acmag=1
 ac dec 40 1 10g
 alter vprobe acmag=0

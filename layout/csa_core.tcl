@@ -173,6 +173,7 @@ gate replica top 15.2 25.5
 rect metal1 15.19 4.98 15.62 5.255
 
 # input drains up to the cascode sources
+# The replica finger splits the input drain into two halves, so metal4 joins them above.
 foreach name {input_a input_b replica} above {cascode_a cascode_b replica_cascode} {
     band $name drain 22.5 23.5
     band $above source 28.2 29.0
