@@ -1,6 +1,7 @@
 * whole channel in operation at its nominal codes, no controller: frontend, supply, references, tube
 * the deck adds ihits, the charge drawn out of node det
 .include $ROOT/circuits/shaper.sp
+.include $ROOT/circuits/csa.sp
 .include $ROOT/circuits/frontend.sp
 .include $ROOT/benches/logic_cells.sp
 
