@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout layout-png test signoff channel clean
+.PHONY: all rtl layout extracted layout-png test signoff channel clean
 
 all: rtl
 
@@ -24,16 +24,23 @@ $(BUILD)/layout/csa_core.gds: layout/csa_core.tcl layout/resistor_layers.py
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa_core.tcl > magic.log 2>&1
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
 
+# the channel's benches take the core with its parallel fingers merged, at half the simulation time
+extracted: $(BUILD)/extracted/csa_core_merged.spice
+
+$(BUILD)/extracted/csa_core_merged.spice: $(BUILD)/layout/csa_core.gds layout/merge_fingers.py
+	signoff extract signoff/csa.toml csa_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/csa_core.spice $@
+
 layout-png: layout
 	klayout -zz -r layout/csa_layout_png.py -rd gds=$(BUILD)/layout/csa_core.gds -rd png=doc/csa_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-channel: rtl layout
+channel: rtl extracted
 	signoff sim signoff/nestrak.toml channel --corner tt
 
-signoff: rtl layout
+signoff: rtl extracted
 	signoff run signoff/nestrak.toml
 
 clean:
