@@ -25,8 +25,6 @@ xshaper csaout csaref 0 0 vbl shout shout corr corr ib_opamp ib_servo vdd 0 shap
 xvbl vrefl vrefh vbl 0 vbl
 xcmp1 shout th1 cmp1 ib_cmp1 vdd 0 comparator
 xcmp2 shout th2 cmp2 ib_cmp2 vdd 0 comparator
-cw_in in 0 50f
-cw_csaout csaout 0 20f
 cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f

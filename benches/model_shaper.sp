@@ -30,8 +30,6 @@ xshaper csaout csaref 0 0 vbl shout shout corro corri ib_opamp ib_servo vdd 0 sh
 xvbl vrefl vrefh vbl 0 vbl
 xcmp1 shout th1 cmp1 ib_cmp1 vdd 0 comparator
 xcmp2 shout th2 cmp2 ib_cmp2 vdd 0 comparator
-cw_in in 0 50f
-cw_csaout csaout 0 20f
 cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f

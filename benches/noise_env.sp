@@ -33,8 +33,6 @@ xdac1 vrefl vrefh hi lo lo lo hi lo mode th1 vdd 0 dac6
 xdac2 vrefl vrefh lo hi hi lo lo lo mode th2 vdd 0 dac6
 xcmp1 shout th1 cmp1 ib_cmp1 vdd 0 comparator
 xcmp2 shout th2 cmp2 ib_cmp2 vdd 0 comparator
-cw_in in 0 50f
-cw_csaout csaout 0 20f
 cw_shout shout 0 30f
 cw_th1 th1 0 10f
 cw_th2 th2 0 10f

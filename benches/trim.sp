@@ -37,8 +37,6 @@ vprobe2 sig2 sig2_n dc 0
 xcmp1 sig1 th1 cmp1 ib_cmp1 vdd 0 comparator
 xcmp2 sig2 th2 cmp2 ib_cmp2 vdd 0 comparator
 
-cw_in in 0 50f
-cw_csaout csaout 0 20f
 cw_shout shout 0 30f
 cw_th1 th1 0 10f
 cw_th2 th2 0 10f

@@ -18,8 +18,6 @@ xcmp2 SHOUT th2 CMP2 ib_cmp2 VDD VSS comparator
 xoneshot CMP1 CMP2 CAL PARK TIME_DIFF RESET ib_oneshot VDD VSS oneshot
 
 * estimated wire loads
-cw_in IN VSS 50f
-cw_csaout csaout VSS 20f
 cw_shout SHOUT VSS 30f
 cw_th1 th1 VSS 10f
 cw_th2 th2 VSS 10f
