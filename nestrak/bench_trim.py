@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nestrak.channel import excursion
-from nestrak.noise import integrated_rms
+from nestrak.noise import integrated_rms, sampled_noise
 from nestrak.spicedata import read_wrdata
 from nestrak.spicerun import ROOT, deck_text, run_ngspice
 from nestrak.waveform import MeasureError
@@ -57,12 +57,10 @@ def clock_pwl(vdd, stop):
     return pwl(times, values)
 
 
-def noise_pwl(rng, rms, stop):
-    times = np.arange(0.0, stop, NOISE_STEP)
-    values = rng.normal(0.0, rms, times.size)
-    values[0] = 0.0
-    times = np.append(times, stop + NOISE_STEP)
-    values = np.append(values, 0.0)
+def noise_pwl(values):
+    """Noise samples NOISE_STEP apart, starting from zero at the operating point and ending at zero."""
+    times = np.arange(values.size + 1) * NOISE_STEP
+    values = np.concatenate([[0.0], values[1:], [0.0]])
     return pwl(times, values)
 
 
@@ -148,17 +146,21 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     preamble = f"* nestrak trim\n{header}\n{netlist}\n"
 
+    # seeded noise with the spectrum of the calibration state, and the comparator's own as white noise
     run_ngspice(folder, "trim_noise.sp", preamble + deck_text("cal_noise.sp", vdd) + "\n.end\n")
-    calibration = max(integrated_rms(*unpack(folder / f"noise_cal_th{k}.dat"), 1e3, 1e9) for k in (1, 2))
-    rms = float(np.hypot(calibration, COMPARATOR_NOISE))
-    print(f"# calibration-state noise {calibration * 1e3:.4f} mV rms, injected {rms * 1e3:.4f} mV rms")
-
     rng = np.random.default_rng(seed)
+    count = int(round(STIMULUS_STOP / NOISE_STEP))
+    sources = []
+    for k in (1, 2):
+        frequency, density = unpack(folder / f"noise_cal_th{k}.dat")
+        values = sampled_noise(frequency, density, NOISE_STEP, count, rng) + rng.normal(0.0, COMPARATOR_NOISE, count)
+        print(f"# threshold {k}: calibration-state noise {integrated_rms(frequency, density, 1e3, 1e9) * 1e3:.4f} mV rms, "
+              f"injected {np.sqrt(np.mean(values ** 2)) * 1e3:.4f} mV rms")
+        sources.append(f"vnoise{k} shout sig{k}_n {noise_pwl(values)}")
     stimulus = "\n".join([
         f"vclk clk_src 0 {clock_pwl(vdd, STIMULUS_STOP)}",
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})",
-        f"vnoise1 shout sig1_n {noise_pwl(rng, rms, STIMULUS_STOP)}",
-        f"vnoise2 shout sig2_n {noise_pwl(rng, rms, STIMULUS_STOP)}",
+        *sources,
     ])
     body = deck_text("trim.sp", vdd).replace(str(ROOT / "build" / "cal_ctrl_cosim_quick.vvp"), "./cosim_ctrl")
     output = run_ngspice(folder, "trim_run.sp", preamble + body + stimulus + "\n" + readout_control() + "\n.end\n")
