@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout extracted layout-png test signoff channel clean
+.PHONY: all rtl layout extracted layout-png test signoff channel crossings clean
 
 all: rtl
 
@@ -42,6 +42,18 @@ channel: rtl extracted
 
 signoff: rtl extracted
 	signoff run signoff/nestrak.toml
+
+# each block's shortest bench, and the whole channel, at the crossings of the specification's ranges
+CROSSINGS := slow_cold_fast_passives fast_hot_low_supply fast_slow_passives
+CROSSING_BENCHES := loop pulse noise servo_shift timediff pileup trim channel
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@for log in $^; do grep -h "^[a-z_]* [a-z_]*: " $$log || echo "$$log: no figures"; done
+
+$(BUILD)/crossings/%.log: rtl extracted
+	mkdir -p $(BUILD)/crossings
+	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1 || true
 
 clean:
 	rm -rf $(BUILD)
