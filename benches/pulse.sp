@@ -38,11 +38,18 @@ cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f
 
+* r.c sample of the low-pass: one rppd and one cap_cmim drawn as R2 and C1, driven only in the ac run
+vrc rc_in 0 dc 0 ac 1
+xrc_r rc_in rc_out 0 rppd w=1u l=92u
+xrc_c rc_out 0 cap_cmim w=37.4u l=37.4u
+
 .tran 0.1n 5300n
 .control
 set num_threads=1
-save v(shout) v(csaout)
+save v(shout) v(csaout) v(rc_out)
 run
 wrdata pulse.dat v(shout) v(csaout)
+ac lin 3 100k 300k
+wrdata pulse_rc.dat real(v(rc_out)) imag(v(rc_out))
 .endc
 .end

@@ -1,23 +1,30 @@
-.subckt shaper_opamp INP INM OUT IB VDD VSS
+.subckt shaper_opamp INP INM OUT IB PARK VDD VSS
 
-* bias
+* bias, 20 uA into the sink diode
 xpb IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u
 xpm nb IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-xnb nb nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2
-xrbf nb nbf VSS rhigh w=0.5u l=18u                ; 1.6 MHz filter, keeps bias noise off the tail and sink
+xnb nb nb VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+
+* bias filter, shorted while PARK is high
+xrbf nb nbf VSS rhigh w=0.5u l=18u
 xcbf nbf VSS cap_cmim w=36.5u l=36.5u
+xbfn nb PARK nbf VSS sg13_lv_nmos w=1u l=0.13u
+xbfp nb parkb nbf VDD sg13_lv_pmos w=2u l=0.13u
+xpin parkb PARK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xpip parkb PARK VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* input pair, weak inversion for low noise
-xtail tail nbf VSS VSS sg13_lv_nmos w=48u l=1u ng=24
-xn1 x INP tail VSS sg13_lv_nmos w=60u l=0.3u ng=10
-xn2 m INM tail VSS sg13_lv_nmos w=60u l=0.3u ng=10
-xp3 m m VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6         ; low gm against the input pair
-xp4 x m VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6
+* input pair, 250 uA a side in moderate inversion for noise
+xtail tail nbf VSS VSS sg13_lv_nmos w=100u l=0.5u ng=50
+xn1 x INP tail VSS sg13_lv_nmos w=96u l=0.2u ng=16
+xn2 m INM tail VSS sg13_lv_nmos w=96u l=0.2u ng=16
+xp3 m m VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
+xp4 x m VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 
-* output stage
-xp5 OUT x VDD VDD sg13_lv_pmos w=95u l=0.3u ng=19
-xn6 OUT nbf VSS VSS sg13_lv_nmos w=66u l=1u ng=33      ; about 0.4 mA for the 100 fC swing into the output load
+* output stage, twice the load's density
+xp5 OUT x VDD VDD sg13_lv_pmos w=168u l=0.3u ng=28
+xn6 OUT nbf VSS VSS sg13_lv_nmos w=72u l=0.5u ng=36
 
-* miller compensation
-xcc x OUT cap_cmim w=36u l=36u
+* miller compensation with nulling resistor
+xcc x z cap_cmim w=16u l=16u
+xrz z OUT VSS rppd w=4u l=2.3u
 .ends shaper_opamp

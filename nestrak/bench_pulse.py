@@ -6,9 +6,13 @@ import numpy as np
 
 from nestrak.deck import current_pulses, pwl_points
 from nestrak.spicedata import read_wrdata
-from nestrak.waveform import MeasureError, linearity_pct, negative_peak
+from nestrak.waveform import MeasureError, linearity_pct, negative_peak, rc_product, tracking_error_pct
 
 WINDOW = 300e-9
+
+# typical-corner design values, the low-pass's r.c sample and the 5 fC hit to peak
+TYPICAL_RC = 50.04e-9
+TYPICAL_TPEAK_5FC = 19.98e-9
 
 
 def shaper_peaks(time, shout, hits):
@@ -40,6 +44,12 @@ def main():
     print(f"tpeak_100fc_ns = {by_charge[100][1] * 1e9:.3f}")
     charges = [charge for charge, _, _ in peaks]
     print(f"linearity_pct = {linearity_pct(charges, [depth for _, depth, _ in peaks]):.3f}")
+
+    frequency, (real, imaginary) = read_wrdata(run / "pulse_rc.dat", 2)
+    factor = rc_product(frequency, real + 1j * imaginary) / TYPICAL_RC
+    print(f"# r.c sample {factor * TYPICAL_RC * 1e9:.3f} ns")
+    print(f"rc_factor = {factor:.4f}")
+    print(f"tpeak_rc_error_pct = {tracking_error_pct(by_charge[5][1], factor, TYPICAL_TPEAK_5FC):.3f}")
 
 
 if __name__ == "__main__":

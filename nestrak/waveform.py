@@ -95,3 +95,31 @@ def linearity_pct(charge, peak):
     slope, offset = np.polyfit(charge, peak, 1)
     deviation = peak - (slope * charge + offset)
     return float(100 * np.max(np.abs(deviation)) / np.max(np.abs(peak)))
+
+
+def rc_product(frequency, transfer):
+    """R*C of a first-order low-pass from its complex transfer, 1/H = 1 + jwRC."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 2:
+        raise MeasureError("frequency and transfer must be one-dimensional, equal and two or more long")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))):
+        raise MeasureError("transfer holds a non-finite value")
+    if np.any(frequency <= 0) or np.any(transfer == 0):
+        raise MeasureError("frequency and transfer must be non-zero")
+    inverse = 1 / transfer
+    product = inverse.imag / (2 * np.pi * frequency)
+    if np.any(product <= 0):
+        raise MeasureError("the sample does not lag like a low-pass")
+    if np.ptp(product) > 0.01 * np.mean(product) or np.any(np.abs(inverse.real - 1) > 0.01):
+        raise MeasureError("the sample is not first order over the points")
+    return float(np.mean(product))
+
+
+def tracking_error_pct(value, factor, typical):
+    """Deviation of value from the typical value scaled by factor, in %."""
+    if not (np.isfinite(value) and np.isfinite(factor) and np.isfinite(typical)):
+        raise MeasureError("tracking error needs finite inputs")
+    if factor <= 0 or typical <= 0 or value <= 0:
+        raise MeasureError("tracking error needs positive inputs")
+    return float(100 * (value / (typical * factor) - 1))

@@ -6,7 +6,7 @@ import pytest
 from nestrak.noise import enc_fc, integrated_rms
 from nestrak.spicedata import read_wrdata
 from nestrak.waveform import (MeasureError, crossings, fall_min, first_crossing, linearity_pct,
-                              negative_peak, pulses)
+                              negative_peak, pulses, rc_product, tracking_error_pct)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -108,3 +108,39 @@ def test_garbled_and_missing_input_fails():
         read_wrdata(CASES / "no_such_file.txt", 1)
     with pytest.raises(MeasureError):
         negative_peak([0, 1e-9, 1e-9, 2e-9], [0.8, 0.7, 0.7, 0.8], 0.8, 0, 2e-9)
+
+
+def low_pass(frequency, product):
+    return 1 / (1 + 2j * np.pi * np.asarray(frequency) * product)
+
+
+def test_rc_product_known_answer():
+    frequency = np.array([100e3, 200e3, 300e3])
+    assert rc_product(frequency, low_pass(frequency, 50e-9)) == pytest.approx(50e-9, rel=1e-9)
+    assert rc_product(frequency, low_pass(frequency, 100e-9)) == pytest.approx(100e-9, rel=1e-9)
+
+
+def test_rc_product_rejects_wrong_sample():
+    frequency = np.array([100e3, 200e3, 300e3])
+    # a high-pass leads instead of lagging
+    with pytest.raises(MeasureError):
+        rc_product(frequency, 1 - low_pass(frequency, 50e-9))
+    # two equal poles far from first order over a decade
+    wide = np.array([1e6, 10e6])
+    with pytest.raises(MeasureError):
+        rc_product(wide, low_pass(wide, 50e-9) ** 2)
+    with pytest.raises(MeasureError):
+        rc_product(frequency[:1], low_pass(frequency[:1], 50e-9))
+    with pytest.raises(MeasureError):
+        rc_product(frequency, np.array([1, np.nan, 1], dtype=complex))
+
+
+def test_tracking_error_known_answer_and_sign():
+    assert tracking_error_pct(22e-9, 1.1, 20e-9) == pytest.approx(0, abs=1e-9)
+    assert tracking_error_pct(23.1e-9, 1.1, 20e-9) == pytest.approx(5)
+    assert tracking_error_pct(16.4e-9, 0.82, 21e-9) == pytest.approx(100 * (16.4 / (0.82 * 21) - 1))
+    assert tracking_error_pct(16.4e-9, 0.82, 21e-9) < 0
+    with pytest.raises(MeasureError):
+        tracking_error_pct(20e-9, 0, 20e-9)
+    with pytest.raises(MeasureError):
+        tracking_error_pct(float("nan"), 1.0, 20e-9)
