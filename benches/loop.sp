@@ -43,6 +43,7 @@ rload_b1 vdd ib_cmp1_b 10k
 rload_b2 vdd ib_cmp2_b 10k
 
 * shaper op-amp, both comparators as load
+* the probe opens the loop at the op-amp output, ahead of R2, C2 and the comparators on SHOUT
 ibias_c 0 ibias_c 10u
 xbias_c ibias_c ib_csa_c ib_opamp_c ib_servo_c ib_cmp1_c ib_cmp2_c ib_os_c vdd 0 bias
 rtube_c det_c in_c 50

@@ -20,7 +20,7 @@ xn2 m INM tail VSS sg13_lv_nmos w=96u l=0.2u ng=16
 xp3 m m VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 xp4 x m VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 
-* output stage, twice the load's density
+* output stage, wide so that it still sources the sink current near 1.08 V at 1.14 V
 xp5 OUT x VDD VDD sg13_lv_pmos w=168u l=0.3u ng=28
 xn6 OUT nbf VSS VSS sg13_lv_nmos w=72u l=0.5u ng=36
 

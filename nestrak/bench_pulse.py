@@ -12,7 +12,7 @@ WINDOW = 300e-9
 
 # typical-corner design values, the low-pass's r.c sample and the 5 fC hit to peak
 TYPICAL_RC = 50.04e-9
-TYPICAL_TPEAK_5FC = 19.98e-9
+TYPICAL_TPEAK_5FC = 19.97e-9
 
 
 def shaper_peaks(time, shout, hits):
