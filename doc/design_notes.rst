@@ -69,13 +69,37 @@ Baseline servo noise and mode switch
 ------------------------------------
 
 The first servo cut its transconductance thirtyfold in slow mode by degenerating its input pair,
-which multiplies its tail-source noise by the same factor below its 16 kHz crossover. A second
-servo switched its tail current between 5 uA and 40 nA instead, and brought the ENC to 0.135 fC at
-tt, but when FAST fell SHOUT rose by 43 mV and stayed there for tens of microseconds: the load
-mirror's 2 pF gate node recharges with about 20 nA. Every trim would then be off by tens of mV. The
-channel uses the first servo, whose mode switch leaves under 1 mV, and the ENC row is open at the
-corners where its noise exceeds 0.2 fC. A servo that keeps its bias constant and divides its output
-current in slow mode would remove both problems and has not been built yet.
+which multiplies its tail-source noise by the same factor below its 16 kHz crossover, and its tail
+and load mismatch too: 105 mV rms of baseline shift between the modes at tt. A second servo switched
+its tail current between 5 uA and 40 nA instead, but when FAST fell SHOUT rose by 43 mV and stayed
+there for tens of microseconds: the load mirror's 2 pF gate node recharges with about 20 nA.
+
+Steering r - 1 of r output legs into a dump node, as the architecture first proposed, leaves the
+mismatch of the one remaining leg in the slow-mode balance. The offset difference is that leg's
+relative error times the output branch's current over gm, of order a percent of nUt, which only a
+leg far larger and slower than the fast loop allows would bring under 0.1 mV. The servo therefore
+switches capacitance and keeps a single state node: g2, the gate of the correction source, always
+carries the 40 pF slow capacitor. In operation the folded-cascode transconductor drives g2
+directly; with FAST high it drives 0.9 pF on a node x, and a 16 uA source follower copies x onto
+g2. The follower's level shift lies inside the fast loop, so both modes settle where the
+transconductor delivers no current, and when FAST falls g2 keeps its charge: nothing is precharged,
+tracked or shared. What remains between the modes is the transconductor's output conductance
+times the follower's 0.1 to 0.3 V of level shift; an output branch of only 0.1 uA, cascodes on the
+input pair and regulated mirror cascodes hold it to 0.1 mV/V, so the measured shift is 8 to 31 uV
+over 24 mismatch samples. The follower's switch has half-size dummies, and the fast switches open
+before the slow ones close; FAST falling alone moves SHOUT by 15 to 31 uV.
+
+The slow capacitor is MIM (27,000 um2): a lv mos capacitor of the same value leaks up to 100 nA at
+ff_hot, which in slow mode is a mV of offset. The fast-mode noise is thermal and set by the 0.9 pF
+much as kT/C: the servo carries 17 to 21% of the noise between SHOUT and TH during the search,
+about 0.12 mV rms, a third of it from the correction source. In operation it carries 1.2 to 1.4% of
+the noise at SHOUT and the ENC is 0.11 to 0.16 fC.
+
+The noise2 plot of ngspice lists a total for each device beside its sources, and for the kit's OSDI
+devices (PSP transistors, r3_cmc resistors) that total holds the value of another vector. The noise
+bench therefore sums the sources of each block; an earlier breakdown that read the totals had the
+first servo's input pair carrying 77% of the calibration-state noise, where its bias and second
+stage did.
 
 Shaper peaking and swing
 ------------------------

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 from scipy import integrate
 
@@ -26,3 +28,88 @@ def enc_fc(output_rms, sensitivity):
     if not (np.isfinite(output_rms) and np.isfinite(sensitivity)) or sensitivity == 0 or output_rms < 0:
         raise MeasureError("output rms must be finite and gain non-zero")
     return float(output_rms / abs(sensitivity))
+
+
+# Block of each top-level instance of the noise bench's channel; the shaper is split into its op-amp,
+# its servo and the rest (pole-zero network, park switches, resistors of the low-pass, VBL filter).
+BLOCKS = {
+    "xcsa": "preamplifier",
+    "rtube": "detector",
+    "xshaper.xamp": "shaper op-amp",
+    "xshaper.xservo": "servo",
+    "xshaper": "shaper network",
+    "xbias": "bias",
+    "rload_os": "bias",
+    "xvbl": "divider",
+    "rrefl": "divider",
+    "rrefh": "divider",
+    "xdac1": "ladders",
+    "xdac2": "ladders",
+    "xcmp1": "comparators",
+    "xcmp2": "comparators",
+    "xmode_buf": "logic",
+    "xt0": "logic",
+    "xt1": "logic",
+}
+
+_TOTAL_LINE = re.compile(r"^(onoise_total\S*(?: [^=]*?)?) = (\S+)\s*$", re.MULTILINE)
+
+
+def noise_totals(text):
+    """(name, rms) pairs of an ngspice integrated-noise plot printed with `print all`, in order.
+
+    Names can repeat (PSP reports two flicker sources) and r3_cmc's source names hold spaces.
+    """
+    pairs = []
+    for name, value in _TOTAL_LINE.findall(text):
+        try:
+            pairs.append((name.strip(), float(value)))
+        except ValueError as error:
+            raise MeasureError(f"noise total {name} is not a number: {value}") from error
+    if not pairs or pairs[0][0] != "onoise_total":
+        raise MeasureError("no onoise_total in the integrated-noise plot")
+    return pairs
+
+
+def noise_sources(pairs):
+    """The individual noise sources (the leaves), as (name, mean-square) pairs.
+
+    ngspice lists each device's total next to its sources, and for the OSDI devices of the kit (PSP
+    transistors, r3_cmc resistors) the device-total entry holds another vector's value, so the
+    sources are summed instead: an entry is a device total when another entry extends its name by
+    an underscore. The sources' powers must add up to the output total.
+    """
+    names = {name for name, _ in pairs}
+    total = pairs[0][1]
+    leaves = []
+    for name, rms in pairs[1:]:
+        if any(other != name and other.startswith(name + "_") for other in names):
+            continue
+        leaves.append((name, rms * rms))
+    power = sum(p for _, p in leaves)
+    if not np.isfinite(power) or total <= 0 or abs(power / total**2 - 1) > 0.02:
+        raise MeasureError(f"noise sources add up to {power:.4g} V^2, the total is {total**2:.4g} V^2")
+    return leaves
+
+
+def _instance(name, devices):
+    """Hierarchical instance of a source: xshaper.xservo.xpc for n.xshaper.xservo.xpc.nsg13_lv_pmos_idid."""
+    body = name[len("onoise_total_"):]
+    if "." in body:
+        return body.split(".")[1:-1]
+    # a top-level element: its device total is the longest entry that its name extends
+    owners = [d for d in devices if name.startswith(d + "_")]
+    return [max(owners, key=len)[len("onoise_total_"):]] if owners else [body]
+
+
+def block_shares(pairs, blocks=BLOCKS):
+    """Share of each block in the output noise power, in percent, from the integrated-noise plot."""
+    leaves = noise_sources(pairs)
+    devices = {name for name, _ in pairs}
+    total = sum(p for _, p in leaves)
+    shares = {}
+    for name, power in leaves:
+        path = _instance(name, devices)
+        block = blocks.get(".".join(path[:2])) or blocks.get(path[0], "other")
+        shares[block] = shares.get(block, 0.0) + 100 * power / total
+    return shares
