@@ -35,16 +35,15 @@ xr2 CORRI SHOUT VSS rppd w=1u l=92u           ; 24 kohm, sets the gain
 xr3 CORRI inm VSS rppd w=2u l=5.2u            ; 700 ohm
 xc2 inm SHOUT cap_cmim w=18.8u l=18.8u        ; 0.53 pF
 
-* baseline filter, 400 kohm and 2 pF, shorted while PARK is high
-* The op-amp's noise gain is several times one, so the divider's noise on VBL is filtered here.
-* The servo keeps the raw VBL, which draws no current through the filter. While parked the
-* filter capacitor hangs on the divider, so it is kept at 2 pF to let VBL settle within 1 us.
-xrbl VBL vblf VSS rhigh w=0.5u l=147u
-xcbl vblf VSS cap_cmim w=36.5u l=36.5u
-xbln VBL PARK vblf VSS sg13_lv_nmos w=4u l=0.13u
-xblp VBL parkb vblf VDD sg13_lv_pmos w=8u l=0.13u
+* baseline filter, 25 kohm and 4 pF
+* The op-amp's noise gain in the band is several times one, so the divider's noise on VBL is filtered
+* here. At 0.1 us the filter settles within the start-up wait on its own: a switch to bypass it adds
+* its own noise during the search and kicks the baseline by a mV when PARK falls. The servo keeps
+* the raw VBL.
+xrbl VBL vblf VSS rhigh w=1u l=18.4u
+xcbl vblf VSS cap_cmim w=52u l=52u
 
 * op-amp and servo
-xamp vblf inm OAOUT IBA PARK VDD VSS shaper_opamp
+xamp vblf inm OAOUT IBA VDD VSS shaper_opamp
 xservo SHOUT VBL CORRO FAST IBS VDD VSS servo
 .ends shaper

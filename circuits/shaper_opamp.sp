@@ -1,17 +1,13 @@
-.subckt shaper_opamp INP INM OUT IB PARK VDD VSS
+.subckt shaper_opamp INP INM OUT IB VDD VSS
 
 * bias, 20 uA into the sink diode
 xpb IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u
 xpm nb IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 xnb nb nb VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 
-* bias filter, shorted while PARK is high
+* bias filter, 0.1 us, short enough to settle within the start-up wait
 xrbf nb nbf VSS rhigh w=0.5u l=18u
 xcbf nbf VSS cap_cmim w=36.5u l=36.5u
-xbfn nb PARK nbf VSS sg13_lv_nmos w=1u l=0.13u
-xbfp nb parkb nbf VDD sg13_lv_pmos w=2u l=0.13u
-xpin parkb PARK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xpip parkb PARK VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * input pair, 250 uA a side in moderate inversion for noise
 xtail tail nbf VSS VSS sg13_lv_nmos w=100u l=0.5u ng=50

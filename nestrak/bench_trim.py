@@ -19,7 +19,7 @@ RESET_RELEASE = 40e-9
 NOISE_STEP = 10e-9
 # comparator input noise budget, added to the calibration-state figure because .noise between SHOUT and TH leaves it out
 COMPARATOR_NOISE = 0.1e-3
-# the quick-start controller raises DONE about 103 clocks after reset release; clock and noise stop after it
+# the quick-start controller raises DONE 103 clocks after reset release; clock and noise stop after it
 STIMULUS_STOP = 2.75e-6
 READ_START = 3.0e-6
 READ_STEP = 80e-9

@@ -18,13 +18,16 @@ aadc [clk_a rst_a cmp1_a cmp2_a] [dclk drst dcmp1 dcmp2] to_logic
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 acore [dclk drst dcmp1 dcmp2]
-+ [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 dcal dpark dfast ddone derr] cal_ctrl_model
++ [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 dcal_b dpark_b dfast_b ddone derr] cal_ctrl_model
 
-adac [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 dcal dpark dfast ddone derr]
-+ [o1_5 o1_4 o1_3 o1_2 o1_1 o1_0 o2_5 o2_4 o2_3 o2_2 o2_1 o2_0 ocal opark ofast odone oerr] from_logic
-.model from_logic dac_bridge out_low=0 out_high=1.2 t_rise=0.2n t_fall=0.2n
+* Verilog leaves the flops unknown until the first clock edge while RST_N is held low, and an unknown
+* output reads low like every output at the operating point; the mode lines come inverted, so both
+* stand at the reset state that the hardware's asynchronous reset holds from the start.
+adac [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 dcal_b dpark_b dfast_b ddone derr]
++ [o1_5 o1_4 o1_3 o1_2 o1_1 o1_0 o2_5 o2_4 o2_3 o2_2 o2_1 o2_0 ocal_b opark_b ofast_b odone oerr] from_logic
+.model from_logic dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=0.2n t_fall=0.2n
 
-* output cells, two inverters each, supplied from VDD
+* output cells supplied from VDD, one inverter more on the mode lines
 xo1_5 o1_5 C1_5 VDD VSS logic_buf
 xo1_4 o1_4 C1_4 VDD VSS logic_buf
 xo1_3 o1_3 C1_3 VDD VSS logic_buf
@@ -37,9 +40,12 @@ xo2_3 o2_3 C2_3 VDD VSS logic_buf
 xo2_2 o2_2 C2_2 VDD VSS logic_buf
 xo2_1 o2_1 C2_1 VDD VSS logic_buf
 xo2_0 o2_0 C2_0 VDD VSS logic_buf
-xocal ocal CAL VDD VSS logic_buf
-xopark opark PARK VDD VSS logic_buf
-xofast ofast FAST VDD VSS logic_buf
+xocal ocal_b ocal VDD VSS logic_inv
+xocal2 ocal CAL VDD VSS logic_buf
+xopark opark_b opark VDD VSS logic_inv
+xopark2 opark PARK VDD VSS logic_buf
+xofast ofast_b ofast VDD VSS logic_inv
+xofast2 ofast FAST VDD VSS logic_buf
 xodone odone DONE VDD VSS logic_buf
 xoerr oerr CAL_ERR VDD VSS logic_buf
 .ends

@@ -14,7 +14,9 @@ module cal_ctrl_cosim #(
   logic cal, park, fast, done, cal_err;
 
   assign {clk, rst_n, cmp1, cmp2} = in_vec;
-  assign out_vec = {code1, code2, cal, park, fast, done, cal_err};
+  // the mode lines leave inverted: d_cosim holds its outputs low at the operating point, which the
+  // output cells then turn into the reset state
+  assign out_vec = {code1, code2, ~cal, ~park, ~fast, done, cal_err};
 
   if (START_WAIT > 0) begin : quick_start
     cal_ctrl #(.START_WAIT(START_WAIT)) controller (.*);
