@@ -67,8 +67,8 @@ xqgp q fd2 g2 VDD sg13_lv_pmos w=0.3u l=0.13u
 * fast integrator: 0.9 pF on x, split between the rails so that x starts near its working level
 * at power-up; 150 kohm in series puts a zero on the follower's pole at g2
 xrz x xc VSS rhigh w=0.5u l=55u
-xcf1 xc VSS cap_cmim w=12u l=12u
-xcf2 xc VDD cap_cmim w=21u l=21u
+xcf1 xc VSS cap_cmim w=14u l=14u
+xcf2 xc VDD cap_cmim w=24.2u l=24.2u
 * follower, 16 uA, drives g2 in fast mode only; its level shift lies inside the fast loop
 xsf VDD x ysf VSS sg13_lv_nmos w=160u l=1u ng=16
 xsfb ysf nb VSS VSS sg13_lv_nmos w=64u l=4u ng=64

@@ -35,15 +35,14 @@ xr2 CORRI SHOUT VSS rppd w=1u l=92u           ; 24 kohm, sets the gain
 xr3 CORRI inm VSS rppd w=2u l=5.2u            ; 700 ohm
 xc2 inm SHOUT cap_cmim w=18.8u l=18.8u        ; 0.53 pF
 
-* baseline filter, 25 kohm and 4 pF
-* The op-amp's noise gain in the band is several times one, so the divider's noise on VBL is filtered
-* here. At 0.1 us the filter settles within the start-up wait on its own: a switch to bypass it adds
-* its own noise during the search and kicks the baseline by a mV when PARK falls. The servo keeps
-* the raw VBL.
-xrbl VBL vblf VSS rhigh w=1u l=18.4u
-xcbl vblf VSS cap_cmim w=52u l=52u
+* search band limit
+* While PARK is high 2 pF more across C2 halves the low-pass's poles and lowers the noise gain in
+* its band, so the comparators vote on less noise. Capacitors carry no DC, so the baseline stays put.
+xcs inm narrow cap_cmim w=40.8u l=40.8u
+xtsn narrow PARK SHOUT VSS sg13_lv_nmos w=4u l=0.13u
+xtsp narrow parkb SHOUT VDD sg13_lv_pmos w=8u l=0.13u
 
 * op-amp and servo
-xamp vblf inm OAOUT IBA VDD VSS shaper_opamp
+xamp VBL inm OAOUT IBA PARK VDD VSS shaper_opamp
 xservo SHOUT VBL CORRO FAST IBS VDD VSS servo
 .ends shaper

@@ -1,4 +1,4 @@
-.subckt shaper_opamp INP INM OUT IB VDD VSS
+.subckt shaper_opamp INP INM OUT IB PARK VDD VSS
 
 * bias, 20 uA into the sink diode
 xpb IB IB VDD VDD sg13_lv_pmos w=4u l=0.5u
@@ -23,4 +23,13 @@ xn6 OUT nbf VSS VSS sg13_lv_nmos w=72u l=0.5u ng=36
 * miller compensation with nulling resistor
 xcc x z cap_cmim w=16u l=16u
 xrz z OUT VSS rppd w=4u l=2.3u
+
+* search bandwidth
+* While PARK is high 3 pF more of Miller capacitance cuts the bandwidth about eightfold, which
+* takes the op-amp's flat noise above 100 MHz off the comparators during the search.
+xpi parkb PARK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xpn parkb PARK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcs x slow cap_cmim w=44.7u l=44.7u
+xtsn slow PARK z VSS sg13_lv_nmos w=4u l=0.13u
+xtsp slow parkb z VDD sg13_lv_pmos w=8u l=0.13u
 .ends shaper_opamp

@@ -38,8 +38,10 @@ def main():
     print(f"cal_err = {failed}")
     print(f"hits_ok = {hits_ok(report, early, failed)}")
     print(f"ready_ns = {max(hit['ready'] for hit in big) * 1e9:.2f}")
-    print(f"ready_small_ns = {small[0]['ready'] * 1e9:.2f}")
-    print(f"small_hit_ok = {int(small_hit_ok(small[0]))}")
+    # the smallest hit lies between the thresholds at every corner and must end on the time-out
+    lowest = min(small, key=lambda hit: hit["charge_fc"])
+    print(f"ready_small_ns = {max(hit['ready'] for hit in small) * 1e9:.2f}")
+    print(f"timeout_hit_ok = {int(small_hit_ok(lowest))}")
     widths = {round(hit["charge_fc"]): measured(hit) for hit in big}
     print("# widths " + " ".join(f"{charge} fC {'none' if width is None else f'{width * 1e9:.2f} ns'}"
                                  for charge, width in sorted(widths.items())))

@@ -6,7 +6,7 @@ from nestrak.loop import phase_margin
 from nestrak.spicedata import read_wrdata
 from nestrak.waveform import MeasureError
 
-LOOPS = ["csa", "csa_reset", "shaper", "servo_slow", "servo_fast"]
+LOOPS = ["csa", "csa_reset", "shaper", "shaper_search", "servo_slow", "servo_fast", "servo_search"]
 
 
 def main():
@@ -18,8 +18,8 @@ def main():
         print(f"# {loop}: {margins[loop]:.1f} degrees at {crossing / 1e6:.4g} MHz")
     print(f"csa_pm_deg = {margins['csa']:.2f}")
     print(f"csa_reset_pm_deg = {margins['csa_reset']:.2f}")
-    print(f"shaper_pm_deg = {margins['shaper']:.2f}")
-    print(f"servo_pm_deg = {min(margins['servo_slow'], margins['servo_fast']):.2f}")
+    print(f"shaper_pm_deg = {min(margins['shaper'], margins['shaper_search']):.2f}")
+    print(f"servo_pm_deg = {min(margins['servo_slow'], margins['servo_fast'], margins['servo_search']):.2f}")
 
 
 if __name__ == "__main__":

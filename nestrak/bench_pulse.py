@@ -10,9 +10,9 @@ from nestrak.waveform import MeasureError, linearity_pct, negative_peak, rc_prod
 
 WINDOW = 300e-9
 
-# typical-corner design values, the low-pass's r.c sample and the 5 fC hit to peak
+# typical-corner values of the low-pass's r.c sample and of the 5 fC hit to peak, from the pulse bench at tt
 TYPICAL_RC = 50.04e-9
-TYPICAL_TPEAK_5FC = 19.97e-9
+TYPICAL_TPEAK_5FC = 19.79e-9
 
 
 def shaper_peaks(time, shout, hits):
