@@ -4,20 +4,20 @@ nestrak channel: power-up calibration, then primary hits with secondary pulses
 
 * 5, 20, 50 and 100 fC, each with a secondary pulse 60 ns later, then hits of 3 and 2 fC
 * each hit is 1 ns up, 2 ns flat, 1 ns down, so Q = 3 ns times the current
-* DONE rises near 3.8 us, and the first hit leaves 2 us after it for the baseline's drift
+* DONE rises near 4.8 us, and the first hit leaves 2 us after it for the baseline's drift
 ihits det 0 pwl(0 0
-+ 5900n 0 5901n 1.667u 5903n 1.667u 5904n 0
-+ 5960n 0 5961n 0.5u 5963n 0.5u 5964n 0
-+ 6500n 0 6501n 6.667u 6503n 6.667u 6504n 0
-+ 6560n 0 6561n 2u 6563n 2u 6564n 0
-+ 7100n 0 7101n 16.67u 7103n 16.67u 7104n 0
-+ 7160n 0 7161n 5u 7163n 5u 7164n 0
-+ 7700n 0 7701n 33.33u 7703n 33.33u 7704n 0
-+ 7760n 0 7761n 10u 7763n 10u 7764n 0
-+ 8300n 0 8301n 1u 8303n 1u 8304n 0
-+ 8900n 0 8901n 0.6667u 8903n 0.6667u 8904n 0)
++ 6900n 0 6901n 1.667u 6903n 1.667u 6904n 0
++ 6960n 0 6961n 0.5u 6963n 0.5u 6964n 0
++ 7500n 0 7501n 6.667u 7503n 6.667u 7504n 0
++ 7560n 0 7561n 2u 7563n 2u 7564n 0
++ 8100n 0 8101n 16.67u 8103n 16.67u 8104n 0
++ 8160n 0 8161n 5u 8163n 5u 8164n 0
++ 8700n 0 8701n 33.33u 8703n 33.33u 8704n 0
++ 8760n 0 8761n 10u 8763n 10u 8764n 0
++ 9300n 0 9301n 1u 9303n 1u 9304n 0
++ 9900n 0 9901n 0.6667u 9903n 0.6667u 9904n 0)
 
-.tran 1n 9400n 0 5n
+.tran 1n 10400n 0 5n
 .control
 set num_threads=1
 save v(shout) v(time_diff) v(reset) v(park) v(done) v(cal_err) v(xfe.xoneshot.busy) v(cmp2) v(c1_4)
