@@ -74,13 +74,13 @@ and load mismatch too: 105 mV rms of baseline shift between the modes at tt. A s
 its tail current between 5 uA and 40 nA instead, but when FAST fell SHOUT rose by 43 mV and stayed
 there for tens of microseconds: the load mirror's 2 pF gate node recharges with about 20 nA.
 
-Steering r - 1 of r output legs into a dump node, as the architecture first proposed, leaves the
-mismatch of the one remaining leg in the slow-mode balance. The offset difference is that leg's
+Steering r - 1 of r output legs into a dump node leaves the mismatch of the one remaining leg in the
+slow-mode balance. The offset difference is that leg's
 relative error times the output branch's current over gm, of order a percent of nUt, which only a
 leg far larger and slower than the fast loop allows would bring under 0.1 mV. The servo therefore
 switches capacitance and keeps a single state node: g2, the gate of the correction source, always
 carries the 40 pF slow capacitor. In operation the folded-cascode transconductor drives g2
-directly; with FAST high it drives 0.9 pF on a node x, and a 16 uA source follower copies x onto
+directly; with FAST high it drives 1.17 pF on a node x, and a 16 uA source follower copies x onto
 g2. The follower's level shift lies inside the fast loop, so both modes settle where the
 transconductor delivers no current, and when FAST falls g2 keeps its charge: nothing is precharged,
 tracked or shared. What remains between the modes is the transconductor's output conductance
@@ -90,8 +90,8 @@ over 24 mismatch samples. The follower's switch has half-size dummies, and the f
 before the slow ones close; FAST falling alone moves SHOUT by 15 to 31 uV.
 
 The slow capacitor is MIM (27,000 um2): a lv mos capacitor of the same value leaks up to 100 nA at
-ff_hot, which in slow mode is a mV of offset. The fast-mode noise is thermal and set by the 0.9 pF
-much as kT/C: the servo carries 17 to 21% of the noise between SHOUT and TH during the search,
+ff_hot, which in slow mode is a mV of offset. The fast-mode noise is thermal and set by the fast
+capacitor much as kT/C: the servo carries 17 to 21% of the noise between SHOUT and TH during the search,
 about 0.12 mV rms, a third of it from the correction source. In operation it carries 1.2 to 1.4% of
 the noise at SHOUT and the ENC is 0.11 to 0.16 fC.
 
@@ -108,6 +108,20 @@ With the op-amp's bandwidth setting the second pole, the first shaper peaked 26 
 tt and 31.6 ns at ss_hot. A lower-impedance network (R1 406 ohm, R2 19.9 kohm, R3 103 ohm, C2
 0.56 pF) brought it to 20 ns at tt. The park transmission gates of 20 um lost drive at 1.14 V and
 -40 C while charging C_pz, which compressed a 100 fC hit by 12%. They are now 60 um.
+
+Multiple-feedback shaper
+------------------------
+
+The second shaper's second pole was its op-amp's own, so peaking spread from 18.2 to 27.6 ns over
+the corners and the model's low-pass could not follow it. The multiple-feedback low-pass now sets
+both poles with its own R and C. A low-Q first cut (Q about 0.1 to 0.2) had the lowest noise, but
+its peaking still tracked R·C badly, because much of the 20 ns comes from the preamplifier's
+settling in two parts (about 60% within 5 ns, the rest over about 16 ns) whose split moves with the
+corner. Changing Q or the split of the time constants moved the tracking by under 1%, so the poles
+were left at Q about 0.2 with R1·C_pz about 4 ns. Lengthening the op-amp's PMOS loads to 0.4 um for
+noise brought the mirror pole down to 53.6 deg of margin at ss_cold, and 0.3 um gives 58 to 70 deg.
+At 1.14 V an 84 um output PMOS in triode could not source the 480 uA sink above about 0.95 V, and
+168 um lets the output reach 1.08 V.
 
 Comparator gain and hysteresis
 ------------------------------
@@ -139,3 +153,92 @@ In a clone whose folder name held a dot, the trim bench's controller came up wit
 calibration never finished, because Icarus's loader misreads such a path. The ngspice decks were not
 affected, since signoff hands them a local copy. The trim bench now copies the compiled controller
 into its run folder and loads it from there.
+
+Drawn preamplifier core
+-----------------------
+
+The replica finger sits between the two halves of the input device, and each half's drain was first
+wired only to its own cascode half, so LVS found two input-drain nets. A metal4 strap over the drain
+verticals now joins the halves. The unused gate contact of a single-finger generator device is
+0.43 x 0.21 um of Metal1, under the minimum area (M1.d), so those devices are drawn with ``topc 0``.
+Dropping the bottom contact instead (``botc 0``) moves the generator's origin by the contact row and
+left the replica's gate unconnected. A circuit fault that patches only ``circuits/csa_core.sp``
+changes nothing that the benches simulate once they take the extracted core, so the doubled-Cf fault
+patches the layout script as well.
+
+Magic writes every finger of a generated transistor as a device of its own: 218 fingers for the
+core's 11 transistors. The benches then took about twice as long, and the kit's model gives each
+single-finger device its whole edge capacitance, which its multi-finger form (ng) counts once. For
+the input device at tt the gate capacitance is 539 fF as 25 single fingers and 354 fF as one
+25-finger device, both post-layout, against 513 fF for the schematic. The channel's benches
+therefore take the extracted netlist with its parallel fingers merged into multi-finger devices
+with summed junction areas (``layout/merge_fingers.py``), which is the form the kit's model is
+written for. The wiring capacitance alone lowers the sensitivity at tt by 1.7%.
+
+One-shot race under a loose tolerance
+-------------------------------------
+
+The first timediff bench without the controller, at a 1 ns step with reltol 1e-3, gave no TIME_DIFF
+pulse at all. The one-shot's set signal is a self-timed pulse of about 0.4 ns that ends when busy
+rises, and the loose tolerance let busy flip before the TIME_DIFF latch had. The benches keep the
+project's reltol of 1e-4, with which the same step gives widths within 0.1 ns of a 0.2 ns step.
+
+Controller outputs at the operating point
+-----------------------------------------
+
+d_cosim holds its outputs low while ngspice finds the operating point, and Verilog leaves the
+controller's flops unknown until the first clock edge while RST_N is held low. The trim bench
+therefore started in operation and spent its first microsecond entering the calibration state,
+with the thresholds searched against a baseline still moving by 15 mV. The co-simulation wrapper
+now passes the mode lines out inverted, and the output cells invert them back, so that both a low
+and an unknown output put CAL, PARK and FAST at their reset state, as the hardware's asynchronous
+reset does from the start.
+
+Baseline filters and start-up
+-----------------------------
+
+With the references rising with the supply, the op-amp's filtered VBL (then 200 kohm and 4 pF,
+later 400 kohm and 2 pF with a bypass while PARK was high) was the slowest node of the channel. The
+bypass switch carried 14% of the calibration-state noise, and when PARK fell it kicked the filtered
+VBL by 1.2 mV, which then crept back with the filter's 0.8 us while the servo was already slow: the
+trim read-out saw the baseline move by 0.14 mV. The op-amp now takes VBL itself, and the divider's
+own filter is 6 pF against its 15 kohm (90 ns), which settles within the start-up wait at every
+corner. The op-amp's bias filter has 0.1 us and needs no bypass either.
+
+After the ramp the search-state servo rings for about 1.5 us before it settles within 0.1 mV: at
+tt the baseline still moved by 1.8 mV between the first and the last vote with a 1 us start-up
+wait. The start-up wait is now 80 clocks (2 us).
+
+Calibration-state noise
+-----------------------
+
+The multiple-feedback low-pass keeps a noise gain of six to seven near its poles, and its op-amp's
+noise gain stays near one up to the op-amp's crossover at about 500 MHz, so the noise between SHOUT
+and a threshold during the search was 0.41 mV rms at tt against the 0.25 mV that three votes need,
+0.23 mV of it above 100 MHz. While PARK is high a 2.5 pF capacitor now sits across C2 and 3 pF of
+Miller capacitance is added in the op-amp. Both carry no DC, so the baseline does not move, and
+together they bring the calibration-state noise to 0.24 mV at tt. The narrowed shaper left the
+servo's fast loop with 41 deg of margin in the search state, and a fast integrating capacitor of
+1.17 pF instead of 0.88 pF restored it to 62 deg.
+
+Simulation cost of the clock
+----------------------------
+
+Each edge of the 40 MHz clock costs about 40 time points, four times the points of a quiet
+nanosecond, whether the edge is a PWL corner or a smooth waveform. The channel bench therefore stops
+the clock after DONE, and the trim bench starts from the calibration-state operating point with a
+controller whose start-up wait is four clocks.
+
+Hold margin of the controller
+-----------------------------
+
+A hold margin of 0.25 ns at clock-tree synthesis needed more than 100 hold buffers, and the flow
+stopped at its maximum buffer count. A margin of 0.13 ns gives 0.105 ns of hold slack at the fast
+corner with the 5% derate.
+
+Time-out hit
+------------
+
+With the multiple-feedback shaper at 5.0 mV/fC a 3 fC hit peaks at 15.1 mV at tt and fires comparator
+two about 12 ns after comparator one, so it no longer exercises the time-out. The channel bench
+keeps it and adds a 2 fC hit, which lies between the thresholds at every corner.
