@@ -36,9 +36,9 @@ xr3 CORRI inm VSS rppd w=2u l=5.2u            ; 700 ohm
 xc2 inm SHOUT cap_cmim w=18.8u l=18.8u        ; 0.53 pF
 
 * search band limit
-* While PARK is high 2 pF more across C2 halves the low-pass's poles and lowers the noise gain in
+* While PARK is high 1.5 pF more across C2 halves the low-pass's poles and lowers the noise gain in
 * its band, so the comparators vote on less noise. Capacitors carry no DC, so the baseline stays put.
-xcs inm narrow cap_cmim w=40.8u l=40.8u
+xcs inm narrow cap_cmim w=31.6u l=31.6u
 xtsn narrow PARK SHOUT VSS sg13_lv_nmos w=4u l=0.13u
 xtsp narrow parkb SHOUT VDD sg13_lv_pmos w=8u l=0.13u
 

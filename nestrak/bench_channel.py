@@ -4,7 +4,7 @@ from pathlib import Path
 
 from nestrak.channel import SMALL_FC, excursion, hit_report, hits_ok, measured, small_hit_ok, startup
 from nestrak.deck import current_pulses, pwl_points
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError, first_crossing
 
 CLOCK = 25e-9
@@ -15,6 +15,7 @@ FIRST_VOTE_LEAD = 4 * CLOCK
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
     deck = (run / "run.sp").read_text()

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from nestrak.loop import phase_margin
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError
 
 LOOPS = ["csa", "csa_reset", "shaper", "shaper_search", "servo_slow", "servo_fast", "servo_search"]
@@ -11,6 +11,7 @@ LOOPS = ["csa", "csa_reset", "shaper", "shaper_search", "servo_slow", "servo_fas
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     margins = {}
     for loop in LOOPS:
         frequency, (real, imaginary) = read_wrdata(run / f"loop_{loop}.dat", 2)

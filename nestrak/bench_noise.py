@@ -7,7 +7,7 @@ import numpy as np
 from nestrak.bench_pulse import shaper_peaks
 from nestrak.deck import current_pulses, pwl_points
 from nestrak.noise import block_shares, enc_fc, integrated_rms, noise_totals
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError
 
 LOW, HIGH = 1e3, 1e9
@@ -29,6 +29,7 @@ def print_shares(title, found):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihits"))
     if len(hits) != 1:
         raise MeasureError("the noise deck must hold exactly one hit")

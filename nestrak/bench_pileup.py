@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from nestrak.deck import current_pulses, pwl_points
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError, first_crossing
 
 
@@ -20,6 +20,7 @@ def pileup_shift(time, cmp1, level, hits):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihits"))
     time, (cmp1, _) = read_wrdata(run / "pileup.dat", 2)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from nestrak.deck import current_pulses, pwl_points
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError, linearity_pct, negative_peak, rc_product, tracking_error_pct
 
 WINDOW = 300e-9
@@ -30,6 +30,7 @@ def shaper_peaks(time, shout, hits):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihits"))
     time, (shout, _) = read_wrdata(run / "pulse.dat", 2)
     peaks = shaper_peaks(time, shout, hits)

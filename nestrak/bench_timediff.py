@@ -4,7 +4,7 @@ from pathlib import Path
 
 from nestrak.channel import ends_on
 from nestrak.deck import current_pulses, pwl_points
-from nestrak.spicedata import read_wrdata
+from nestrak.spicedata import read_wrdata, run_log
 from nestrak.waveform import MeasureError, fall_min, first_crossing, pulses
 
 
@@ -28,6 +28,7 @@ def widths_by_hit(time, time_diff, cal, cmp2, level, hits):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
+    run_log(run)
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihits"))
     time, (time_diff, cal, cmp2) = read_wrdata(run / "timediff.dat", 3)

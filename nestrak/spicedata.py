@@ -16,3 +16,25 @@ def read_wrdata(path, columns):
         if not np.array_equal(data[:, 2 * k], x):
             raise MeasureError(f"{path} column {2 * k} is not the x vector")
     return x, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# gmin stepping may fail on the way to a solution that source stepping then finds; only the
+# transient fallback after source stepping has failed leaves no DC solution
+FALLBACK = ("source stepping failed", "Transient op started", "Transient op failed")
+
+
+def check_operating_point(log):
+    """ngspice log text; MeasureError where an operating point fell back to a transient one."""
+    problems = [line for line in FALLBACK if line in log]
+    if problems:
+        raise MeasureError("an operating point did not converge: " + "; ".join(problems))
+
+
+def run_log(run):
+    """The run's ngspice log, checked for an operating point that did not converge."""
+    try:
+        log = (run / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's log: {error}") from error
+    check_operating_point(log)
+    return log

@@ -2,6 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from .spicedata import check_operating_point
 from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,4 +29,5 @@ def run_ngspice(folder, name, text, timeout=3600):
     (folder / (name + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", result.stdout, re.M):
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    check_operating_point(result.stdout + result.stderr)
     return result.stdout

@@ -144,3 +144,12 @@ def test_tracking_error_known_answer_and_sign():
         tracking_error_pct(20e-9, 0, 20e-9)
     with pytest.raises(MeasureError):
         tracking_error_pct(float("nan"), 1.0, 20e-9)
+
+
+def test_operating_point_fallback_fails():
+    from nestrak.spicedata import check_operating_point
+    check_operating_point("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                          "Note: Starting source stepping\nNote: Source stepping completed\n")
+    with pytest.raises(MeasureError):
+        check_operating_point("Warning: source stepping failed\nNote: Transient op started\n"
+                              "Note: Transient op finished successfully\n")
