@@ -1,13 +1,8 @@
 nestrak servo shift: channel DC operating points in the calibration state and in operation
 .include $ROOT/benches/noise_env.sp
 
-* The thresholds are trimmed against the baseline that the servo holds with FAST high and used
-* against the one it holds with FAST low. This deck takes both DC operating points of the noise
-* bench's channel (preamplifier, shaper, servo, bias, divider, ladders and comparators, with the
-* sample's mismatch) and prints the shift of SHOUT between them.
-* ngspice falls back to a transient operating point when Newton, gmin and source stepping fail;
-* the post script rejects the run if the log shows that. A short transient from each operating
-* point then checks that SHOUT stays put (a settled state drifts by nothing).
+* the post rejects a run whose operating point fell back to a transient one, and a short transient
+* after each operating point shows that SHOUT stays put
 
 .control
 set num_threads=1

@@ -1,15 +1,8 @@
 .subckt servo SIG VBL CORR FAST IB VDD VSS
 
-* Baseline servo: one transconductor, two integrating capacitors, one state node.
-* The state is g2, the gate of the correction source, which always carries the slow 40 pF
-* capacitor. In operation (FAST low) the transconductor's output q drives g2 directly: an OTA-C
-* integrator on 40 pF. With FAST high, q drives x, which holds only 0.9 pF, and a source follower
-* copies x onto g2, so the same current moves g2 about 35 times faster. The follower's level shift
-* is inside the fast loop and never reaches the DC balance: in both modes the loop settles where
-* the transconductor delivers no current, at the same input offset. When FAST falls, g2 keeps its
-* charge; the follower lets go of g2 and q moves from x to g2, so nothing is precharged or shared.
-* Same devices at the same currents in both modes; no degeneration, no bias switching, and the
-* correction current is never divided.
+* g2 is the only state node and always carries the 40 pF slow capacitor. With FAST high the
+* transconductor drives the fast capacitor on x instead, and a follower copies x onto g2, so both
+* modes balance where the transconductor delivers no current.
 
 * FAST and its delayed copies: the fast-mode switches open before the slow-mode ones close
 xmi_p fastb FAST VDD VDD sg13_lv_pmos w=1u l=0.13u

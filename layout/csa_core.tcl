@@ -1,4 +1,3 @@
-# preamplifier core of nestrak, drawn from the kit's device generators
 # run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> csa_core.tcl
 
 drc off
