@@ -82,3 +82,69 @@ and the run or test that covers it.
        The trim run holds the preamplifier with its mismatch, and reads the thresholds after DONE
        against the baseline of that moment.
      - controller bench sequence checks; trim rows
+
+Review of the first channel at the corners
+------------------------------------------
+
+The whole channel was run at tt, at the three other corners and with mismatch, and the open rows were
+traced to the baseline: the servo, the start-up and the read-out of the trimmed thresholds. The
+rows below give each failing case of that review with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Servo offset in slow mode: its degenerated input pair multiplied tail and load mismatch, and
+       SHOUT - VBL had sigma 105 mV in operation against 1.25 mV in the calibration state over 8
+       seeds at tt.
+     - serious
+     - One transconductor at one current in both modes; FAST switches the integrating capacitor
+       (1.17 pF against 40 pF on the same state node), never the bias or the gm.
+     - ``servo_shift.shift_mv`` within 0.1 mV at 6 seeds and four corners; trim rows
+   * - Servo noise: the servo carried about 70% of SHOUT's noise power at ss_hot, ENC 0.226 fC, and
+       the calibration-state noise was 0.38 mV rms at tt.
+     - serious
+     - Same redesign; the noise bench sums the noise sources of each block.
+     - ``noise.enc_fc`` at four corners; ``noise.servo_share_pct`` at most 10%;
+       ``noise.cal_noise_mv``
+   * - Baseline moving during the search: 13 to 30 mV between 1.0 and 2.0 us at the corners, with the
+       references rising with the supply.
+     - serious
+     - No slow RC is left on VBL (one 90 ns filter, no bypass switch); the controller's mode lines
+       stand at their reset state from the operating point on; the start-up wait is 2 us, which
+       covers the search-state servo's ringing; the counters are sized from their waits.
+     - ``channel.search_excursion_mv`` and ``channel.done_drift_mv`` at most 0.1 mV;
+       ``channel.startup_us``; the controller bench's 300-clock wait
+   * - Trim read-out on a 1.5 mV grid, from a baseline still moving.
+     - serious
+     - The read-out fails unless SHOUT's clock-period means stay within 0.1 mV over it, and unless
+       each comparator reads both states 0.1 mV either side of its flip point. The trim bench
+       starts from the calibration-state operating point, and its injected noise follows the
+       calibration state's spectrum.
+     - trim rows at 6 seeds and four corners; pytest cases of the read-out checks
+   * - Shaper structure: the low-pass's second pole was the op-amp's own, peaking spread from 18.2
+       to 27.6 ns, and the model's low-pass could not follow it.
+     - serious
+     - Multiple-feedback low-pass whose poles are its own R and C, on a faster Miller op-amp with
+       no output load capacitor. While PARK is high its band is narrowed for the search.
+     - pulse rows at four corners; ``pulse.tpeak_rc_error_pct``; ``loop.shaper_pm_deg`` in
+       operation and in the search state; ``model.peak_error_pct``
+   * - CI time: about 500 CPU minutes, trim 282 of them.
+     - serious
+     - timediff, pileup and current run at the nominal codes from the operating point; the drawn
+       core's parallel fingers are merged; the channel bench stops the clock after DONE; the trim
+       bench starts from the calibration state with a four-clock start-up wait.
+     - CI run time in the README
+   * - The channel bench counted a hit with a wrong TIME_DIFF as handled.
+     - serious
+     - A hit counts only when its TIME_DIFF ends on comparator two, the widths fall with charge and
+       CAL_ERR is low; a hit between the thresholds must end on the time-out.
+     - ``channel.hits_ok``, ``channel.timeout_hit_ok``; pytest cases of the hit count
+   * - The flow bench wrote into the build folder, and its hold slack was 0.074 ns.
+     - minor
+     - The flow works in its run folder, with a hold margin of 0.13 ns.
+     - ``flow.hold_slack_ns``
