@@ -80,7 +80,7 @@ cw_shout_d shout_d 0 30f
 rload_d vdd ib_os_d 10k
 
 * Four channels in one operating point, and the search state after operation, need a firmer shunt
-* at ss_cold than the project's 1e12 for Newton to converge. 1 Gohm pulls the 5 Mohm-filtered bias
+* at ss_cold than the project's 1e11 for Newton to converge. 1 Gohm pulls the 5 Mohm-filtered bias
 * gates of the preamplifier by about 0.5%, which no margin notices.
 .options rshunt=1e9
 
