@@ -207,7 +207,20 @@ corner. The op-amp's bias filter has 0.1 us and needs no bypass either.
 
 After the ramp the search-state servo rings for about 1.5 us before it settles within 0.1 mV: at
 tt the baseline still moved by 1.8 mV between the first and the last vote with a 1 us start-up
-wait. The start-up wait is now 80 clocks (2 us).
+wait. The start-up wait became 80 clocks (2 us).
+
+With that wait the baseline still moved by 0.32 mV between the first and the last vote at ss_cold
+(0.02 to 0.04 mV elsewhere; full ``signoff run`` of 98d166d). Two causes, read off a power-up run of
+the parked shaper and servo alone (4 s a run). First, the switch from the follower onto the 40 pF
+slow capacitor measured 4.9 kohm at ss_cold with g2 at mid-rail, which put the 40 pF pole below the
+fast loop's crossover and left 50.6 deg in the search state, so the baseline rang with a period near
+1 us. The switch is four times wider (its dummies too) and the zero resistor 82 kohm instead of
+150 kohm: the search-state margin is 66 to 71 deg at the four corners and the ringing is gone.
+Second, a slow tail remains: the pole-zero network, held at REF while parked, puts a doublet at
+0.7 to 0.9 MHz into the fast loop, and the baseline closes its last 0.3 mV with a time constant of
+0.25 to 0.4 us at ss_cold. The start-up wait is 100 clocks (2.5 us), which places the first vote
+0.5 us further into that tail; the locked start-up row, measured from the ramp to the baseline's
+settling, does not move with the wait.
 
 Calibration-state noise
 -----------------------
@@ -233,8 +246,11 @@ Hold margin of the controller
 -----------------------------
 
 A hold margin of 0.25 ns at clock-tree synthesis needed more than 100 hold buffers, and the flow
-stopped at its maximum buffer count. A margin of 0.13 ns gives 0.105 ns of hold slack at the fast
-corner with the 5% derate.
+stopped at its maximum buffer count. A margin of 0.13 ns gave 0.105 ns of hold slack at the fast
+corner with the 5% derate, until the counters were sized from their waits: with 56 flops the same
+margin again reached the maximum of 101 buffers. A margin of 0.1 ns inserts 95 and leaves 0.082 ns
+after routing at the fast corner (``signoff sim signoff/nestrak.toml flow --corner tt``), on top of
+the SDC's 0.25 ns clock uncertainty, which applies to hold too.
 
 Time-out hit
 ------------

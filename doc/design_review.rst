@@ -115,8 +115,9 @@ rows below give each failing case of that review with the fix and the run that c
        references rising with the supply.
      - serious
      - No slow RC is left on VBL (one 90 ns filter, no bypass switch); the controller's mode lines
-       stand at their reset state from the operating point on; the start-up wait is 2 us, which
-       covers the search-state servo's ringing; the counters are sized from their waits.
+       stand at their reset state from the operating point on; a wider follower switch gives the
+       search-state servo 66 deg or more; the start-up wait is 2.5 us, which covers the tail of the
+       parked pole-zero network; the counters are sized from their waits.
      - ``channel.search_excursion_mv`` and ``channel.done_drift_mv`` at most 0.1 mV;
        ``channel.startup_us``; the controller bench's 300-clock wait
    * - Trim read-out on a 1.5 mV grid, from a baseline still moving.
@@ -146,5 +147,6 @@ rows below give each failing case of that review with the fix and the run that c
      - ``channel.hits_ok``, ``channel.timeout_hit_ok``; pytest cases of the hit count
    * - The flow bench wrote into the build folder, and its hold slack was 0.074 ns.
      - minor
-     - The flow works in its run folder, with a hold margin of 0.13 ns.
+     - The flow works in its run folder, with a hold repair margin of 0.1 ns on top of the
+       0.25 ns clock uncertainty: 0.082 ns of hold slack after routing.
      - ``flow.hold_slack_ns``
