@@ -214,8 +214,11 @@ With that wait the baseline still moved by 0.32 mV between the first and the las
 the parked shaper and servo alone (4 s a run). First, the switch from the follower onto the 40 pF
 slow capacitor measured 4.9 kohm at ss_cold with g2 at mid-rail, which put the 40 pF pole below the
 fast loop's crossover and left 50.6 deg in the search state, so the baseline rang with a period near
-1 us. The switch is four times wider (its dummies too) and the zero resistor 82 kohm instead of
-150 kohm: the search-state margin is 66 to 71 deg at the four corners and the ringing is gone.
+1 us. The switch is twice as wide (its dummies too) and the zero resistor 82 kohm instead of
+150 kohm: the search-state margin is 62 to 70 deg at the four corners and the ringing is gone. A
+switch four times as wide gave 66 deg, but leaked enough in slow mode at ff_hot, with 160 mV across
+it, to double the shift between the modes there (0.06 mV) and to let the baseline drift 0.12 mV in
+the 2 us after DONE.
 Second, a slow tail remains: the pole-zero network, held at REF while parked, puts a doublet at
 0.7 to 0.9 MHz into the fast loop, and the baseline closes its last 0.3 mV with a time constant of
 0.25 to 0.4 us at ss_cold. The start-up wait is 100 clocks (2.5 us), which places the first vote
