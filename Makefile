@@ -53,7 +53,7 @@ crossings: $(CROSSING_RUNS)
 
 $(BUILD)/crossings/%.log: rtl extracted
 	mkdir -p $(BUILD)/crossings
-	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1 || true
+	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf $(BUILD)

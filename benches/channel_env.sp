@@ -18,8 +18,8 @@ rrefl refl_src vrefl 50
 rrefh refh_src vrefh 50
 ibias 0 ibias_pin pwl(0 0 200n 10u)
 
-* 40 MHz clock and reset through 50 ohm; the clock stops after DONE, near 5.2 us
-vclk clk_src 0 pulse(0 {vdd} 250n 0.5n 0.5n 12n 25n 206)
+* 40 MHz clock and reset through 50 ohm; the clock stops after DONE, near 4.8 us
+vclk clk_src 0 pulse(0 {vdd} 250n 0.5n 0.5n 12n 25n 186)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 300n 0 300.5n {vdd})
 rrst rst_src rst_n 50

@@ -57,22 +57,19 @@ xqxp q fastb x VDD sg13_lv_pmos w=0.3u l=0.13u
 xqgn q fb2 g2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xqgp q fd2 g2 VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* fast integrator: 1.17 pF on x, split between the rails so that x starts near its working level
-* at power-up; 82 kohm in series puts a zero near the follower's pole at g2
-xrz x xc VSS rhigh w=0.5u l=30u
+* fast integrator: 0.9 pF on x, split between the rails so that x starts near its working level
+* at power-up; 150 kohm in series puts a zero on the follower's pole at g2
+xrz x xc VSS rhigh w=0.5u l=55u
 xcf1 xc VSS cap_cmim w=14u l=14u
 xcf2 xc VDD cap_cmim w=24.2u l=24.2u
 * follower, 16 uA, drives g2 in fast mode only; its level shift lies inside the fast loop
 xsf VDD x ysf VSS sg13_lv_nmos w=160u l=1u ng=16
 xsfb ysf nb VSS VSS sg13_lv_nmos w=64u l=4u ng=64
-* g2 sits mid-rail, where a 4 um pair measured 4.9 kohm at ss_cold and put the 40 pF pole below
-* the fast loop's crossover; twice that width keeps 62 deg, and four times it leaked enough in slow
-* mode at ff_hot to double the mode-switch shift
-xtgn ysf FAST g2 VSS sg13_lv_nmos w=8u l=0.13u
-xtgp ysf fastb g2 VDD sg13_lv_pmos w=16u l=0.13u
+xtgn ysf FAST g2 VSS sg13_lv_nmos w=4u l=0.13u
+xtgp ysf fastb g2 VDD sg13_lv_pmos w=8u l=0.13u
 * half-size dummies on the g2 side take back the follower switch's charge
-xtdn g2 fastb g2 VSS sg13_lv_nmos w=4u l=0.13u
-xtdp g2 FAST g2 VDD sg13_lv_pmos w=8u l=0.13u
+xtdn g2 fastb g2 VSS sg13_lv_nmos w=2u l=0.13u
+xtdp g2 FAST g2 VDD sg13_lv_pmos w=4u l=0.13u
 * in slow mode x rests on its own diode, away from g2 and the bias lines
 xpark vpk fd2 x VDD sg13_lv_pmos w=0.3u l=0.5u
 xpkd vpk vpk VDD VDD sg13_lv_pmos w=1u l=4u

@@ -214,16 +214,30 @@ With that wait the baseline still moved by 0.32 mV between the first and the las
 the parked shaper and servo alone (4 s a run). First, the switch from the follower onto the 40 pF
 slow capacitor measured 4.9 kohm at ss_cold with g2 at mid-rail, which put the 40 pF pole below the
 fast loop's crossover and left 50.6 deg in the search state, so the baseline rang with a period near
-1 us. The switch is twice as wide (its dummies too) and the zero resistor 82 kohm instead of
-150 kohm: the search-state margin is 62 to 70 deg at the four corners and the ringing is gone. A
-switch four times as wide gave 66 deg, but leaked enough in slow mode at ff_hot, with 160 mV across
-it, to double the shift between the modes there (0.06 mV) and to let the baseline drift 0.12 mV in
-the 2 us after DONE.
-Second, a slow tail remains: the pole-zero network, held at REF while parked, puts a doublet at
-0.7 to 0.9 MHz into the fast loop, and the baseline closes its last 0.3 mV with a time constant of
-0.25 to 0.4 us at ss_cold. The start-up wait is 100 clocks (2.5 us), which places the first vote
-0.5 us further into that tail; the locked start-up row, measured from the ramp to the baseline's
-settling, does not move with the wait.
+1 us. Second, the pole-zero network, held at REF while parked, puts a doublet at 0.7 to 0.9 MHz into
+the fast loop, and the baseline closes its last 0.3 mV with a time constant of 0.25 to 0.4 us.
+
+Three attempts, each a full ``signoff run`` of the channel's configuration:
+
+1. A follower switch four times as wide (with its dummies), a zero resistor of 82 kohm instead of
+   150 kohm and a start-up wait of 100 clocks (2.5 us): 66 to 71 deg in the search state, no
+   ringing, and 0.020 mV of excursion at ss_cold. But with 160 mV across it in slow mode the wide
+   switch leaked at ff_hot: the shift between the modes doubled there (0.06 mV) and the baseline
+   drifted 0.12 mV in the 2 us after DONE; and the operating points of the pulse, timediff and
+   pileup benches at ss_cold no longer converged.
+2. Twice the width with the same resistor and wait: 62 to 70 deg, a mode shift of 0.045 mV at
+   ff_hot, but 0.108 mV of drift after DONE at ff_hot; the operating points of ss_cold mismatch
+   sample 3 (trim, servo_shift) and of the model bench at ss_cold no longer converged, and the
+   timediff and pileup transients at ff_hot stopped with a time step of 1e-21 s at node vdd. A
+   ``.nodeset`` on g2 at the top level of the failing deck converged it; the same line inside the
+   servo's subcircuit did not.
+3. The first switch with the 100-clock wait, and a 5 ns largest step in the timediff and pileup
+   transients: the channel at ss_cold, the timediff bench at two corners and the pileup bench at
+   two corners stopped with a time step of 6e-21 s during a hit.
+
+The channel keeps the servo, wait and benches of 98d166d, whose full run completed every bench at
+every corner, and the row stands in ``signoff/pending`` with its 0.32 mV. The next step is the
+time-step failure during hits, which decides which of these servos can land.
 
 Calibration-state noise
 -----------------------

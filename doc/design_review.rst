@@ -115,9 +115,9 @@ rows below give each failing case of that review with the fix and the run that c
        references rising with the supply.
      - serious
      - No slow RC is left on VBL (one 90 ns filter, no bypass switch); the controller's mode lines
-       stand at their reset state from the operating point on; a wider follower switch gives the
-       search-state servo 62 deg or more; the start-up wait is 2.5 us, which covers the tail of the
-       parked pole-zero network; the counters are sized from their waits.
+       stand at their reset state from the operating point on; the start-up wait is 2 us, which
+       covers the search-state servo's ringing at three corners; the counters are sized from their
+       waits. The excursion at ss_cold is still open (design notes, Baseline filters and start-up).
      - ``channel.search_excursion_mv`` and ``channel.done_drift_mv`` at most 0.1 mV;
        ``channel.startup_us``; the controller bench's 300-clock wait
    * - Trim read-out on a 1.5 mV grid, from a baseline still moving.

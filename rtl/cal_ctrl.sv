@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module cal_ctrl #(
-    parameter int START_WAIT = 100,
+    parameter int START_WAIT = 80,
     parameter int SETTLE = 6,
     parameter int END_WAIT = 41
 ) (
