@@ -45,7 +45,7 @@ Ports
    * - CLK
      - input
      - 40 MHz CMOS
-     - calibration clock
+     - calibration clock, needed from RST_N until DONE; it may stop after DONE
    * - RST_N
      - input
      - CMOS
@@ -69,16 +69,24 @@ Blocks
      - File
      - Design
    * - csa
-     - ``circuits/csa.sp``
+     - ``circuits/csa.sp``: ``csa_core.sp`` (drawn), ``csa_bias.sp`` (schematic)
      - Folded cascode with a single 480 um NMOS input device at 1 mA, Cf 0.5 pF (cap_cmim) and
-       Rf 398 kohm (rhigh). Every current-source and cascode gate sits behind an RC filter of 2.5 to
-       10 us, shorted while PARK is high. The reset is an NMOS switch with a dummy between two halves
-       of R_r (about 10 kohm). REF is a replica of the amplifier in unity gain.
+       Rf 398 kohm (rhigh). The core (input device, cascodes, current sources, Cf, Rf, the reset
+       switch beside its dummy, R_r and the replica's input finger beside the input fingers) is
+       drawn by ``layout/csa_core.tcl`` and every bench simulates its extracted netlist. The bias
+       filters (2.5 to 10 us, shorted while PARK is high) and the REF replica stay a schematic leaf.
    * - shaper
-     - ``circuits/shaper.sp``, ``shaper_opamp.sp``, ``servo.sp``
-     - Pole-zero network built from copies of the preamplifier's Cf and Rf, into a second-order
-       active-RC low-pass on a two-stage Miller op-amp, with an OTA-C baseline servo and a park
-       switch onto REF.
+     - ``circuits/shaper.sp``, ``shaper_opamp.sp``
+     - Pole-zero network of eight copies of the preamplifier's Cf and Rf, into an inverting
+       multiple-feedback second-order low-pass (R1 1.1 kohm, C1 2.1 pF, R2 24 kohm, R3 700 ohm,
+       C2 0.53 pF) on a two-stage Miller op-amp of about 1 mA. While PARK is high 1.5 pF more across
+       C2 and 3 pF more Miller capacitance narrow its band for the search.
+   * - servo
+     - ``circuits/servo.sp``
+     - Folded-cascode transconductor with the same devices and currents in both modes. The slow
+       mode integrates on 40 pF (cap_cmim) at g2; the fast mode integrates on 1.17 pF with a
+       150 kohm zero, and a follower copies it onto g2. A degenerated PMOS source injects the
+       correction into the low-pass's summing node.
    * - comparator
      - ``circuits/comparator.sp``
      - NMOS pair into a cascoded mirror, two gain inverters, then a latch with a weak keeper.
@@ -91,78 +99,263 @@ Blocks
      - Static CMOS latches with current-starved ramps on cap_cmim for the time-out, T_R and T_H.
    * - bias, vbl
      - ``circuits/bias.sp``, ``circuits/vbl.sp``
-     - 10 uA NMOS mirror outputs, and an rppd divider at VREFL + 39 mV.
+     - 10 uA NMOS mirror outputs, and an rppd divider at VREFL + 39 mV with a 90 ns filter.
    * - cal_ctrl
      - ``rtl/cal_ctrl.sv``
-     - Two-flop synchronisers, start-up wait, two six-bit searches with three votes a bit, the
-       end-of-calibration sequence (PARK, then FAST 1 us later, then CAL, then DONE).
+     - Two-flop synchronisers, an 80-clock start-up wait, two six-bit searches with three votes a
+       bit, the end-of-calibration sequence (PARK, then FAST 41 clocks later, then CAL and DONE);
+       counters sized from the waits, with an elaboration-time check.
+
+Layout
+------
+
+.. image:: csa_layout.png
+
+The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device generators)
+and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
+match and the core's own phase margin on the extracted netlist, 103.1 to 106.4 deg over the four
+corners (CI run of 85a8d94).
 
 Results
 -------
 
-Figures from ``signoff run signoff/nestrak.toml`` on commit 048d916, on schematic netlists with
-estimated wire loads. Rows still open are listed in ``signoff/pending`` with their reasons.
+Figures from the full ``signoff run signoff/nestrak.toml`` of 98d166d, which the landing commit
+repeats in its CI run: the circuits and benches are the same, and only the controller flow's hold
+margin differs. The preamplifier core is the extracted layout with its parallel fingers merged; every
+other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
+six mismatch samples at each corner, the servo shift row six. Rows still open are in
+``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - ENC, fC rms (limit 0.2)
-     - 0.190
-     - 0.178
-     - 0.226
-     - 0.200
-   * - calibration-state noise between SHOUT and a threshold, mV rms
-     - 0.384
-     - 0.315
-     - 0.363
-     - 0.434
-   * - sensitivity at 10 fC, mV/fC (4.0 to 6.0)
-     - 4.74
-     - 4.62
-     - 4.26
-     - 4.70
-   * - hit to peak at 5 / 100 fC, ns (30)
-     - 19.7 / 20.1
-     - 21.2 / 22.3
-     - 25.2 / 27.6
-     - 18.2 / 18.5
-   * - linearity, 5 to 100 fC, %
-     - 0.26
-     - 0.46
-     - 1.16
-     - 0.14
-   * - TIME_DIFF at 5, 10, 20, 50, 100 fC, ns
-     - 4.33, 1.96, 1.15, 0.66, 0.47
-     - no pulse at 5 fC
-     - no pulse at 5 fC
-     - no pulse at 5 fC
-   * - whole channel: hits handled of 4, hit to ready (ns), start-up (us)
-     - 4, 150, 1.34
-     - 3, 310, 1.79
-     - 2, 164, 1.73
-     - not measured
-   * - phase margin, preamplifier with reset open / closed, deg (50)
-     - 139.2 / 120.4
-     - 130.2 / 126.2
-     - 122.8 / 111.6
-     - 124.1 / 109.6
-   * - phase margin, shaper op-amp / servo, deg (50)
-     - 94.5 / 91.3
-     - 98.1 / 91.5
-     - 89.3 / 93.8
-     - 90.4 / 91.1
+   * - Row
+     - Limit
+     - Worst
+     - Range over the corners
+   * - ENC on 10 pF, reset open
+     - at most 0.2 fC rms
+     - 0.162 (ff_hot)
+     - 0.115 to 0.162
+   * - sensitivity at 10 fC
+     - 4.0 to 6.0 mV/fC
+     - 4.75 (ss_hot)
+     - 4.75 to 5.20
+   * - hit to peak, 5 / 100 fC
+     - at most 30 ns
+     - 23.2 / 23.4 (ss_hot)
+     - 17.7 to 23.4
+   * - 5 fC hit to peak against the corner's R·C
+     - -5 to 5%
+     - +8.9 (ff_hot), open
+     - -5.7 (ss_cold) to +8.9
+   * - TIME_DIFF at 5 fC; smallest fall between charges
+     - at most 20 ns; at least 0
+     - 5.56 (ss_hot); 0.202 (ff_hot)
+     - 3.75 to 5.56; 0.202 to 0.266
+   * - pile-up shift, 5 fC 250 ns after 100 fC
+     - -1 to 1 ns
+     - -0.162 (ss_cold)
+     - -0.162 to -0.064
+   * - whole channel, hits handled; hit to ready
+     - 4 of 4; at most 200 ns
+     - 4; 168.6 (ss_cold)
+     - 4 at every corner; 134.8 to 168.6
+   * - start-up, ramp to settled baseline
+     - at most 2 us
+     - 1.92 (ss_cold)
+     - 1.02 to 1.92
+   * - baseline excursion during the search; drift after DONE
+     - at most 0.1 mV each
+     - 0.317 (ss_cold), open; 0.082 (ff_hot)
+     - 0.021 to 0.317; 0.028 to 0.082
+   * - thresholds after trim, less their targets
+     - -1 to 1 mV
+     - -0.70 (tt sample 5 and ss_hot sample 6)
+     - -0.70 to +0.61
+   * - window margins down / up
+     - at least 0 mV
+     - 18.8 (ff_hot) / 21.7 (ss_hot)
+     - 18.8 to 23.8 / 21.7 to 27.6
+   * - DC shift of SHOUT between the servo's modes
+     - -0.1 to 0.1 mV
+     - 0.034 (ff_hot)
+     - 0.011 to 0.034
+   * - servo share of the output noise power
+     - at most 10%
+     - 1.47 (ss_hot)
+     - 1.38 to 1.47
+   * - calibration-state noise, SHOUT to a threshold
+     - at most 0.25 mV rms
+     - 0.271 (ss_hot), open
+     - 0.220 to 0.271
+   * - phase margin: preamplifier reset open / closed
+     - at least 50 deg
+     - 130.7 (ss_hot) / 97.2 (ff_hot)
+     - 130.7 to 133.0 / 97.2 to 124.8
+   * - phase margin: shaper op-amp / servo
+     - at least 50 deg
+     - 60.1 / 50.6 (ss_cold)
+     - 60.1 to 70.1 / 50.6 to 70.2
+   * - Verilog-A model's 20 fC peak against the transistors
+     - -5 to 5%
+     - 2.94 (ss_cold)
+     - 1.06 to 2.94
+   * - idle supply current at 1.2 V, 27 C
+     - at most 3.8 mA
+     - 2.77 (tt)
+     -
+   * - controller: bench failures, unknowns after reset
+     - 0
+     - 0, 0
+     - Icarus
+   * - controller flow: violations, setup and hold slack
+     - 0; at least 0 ns
+     - 0; 18.20; 0.082 ns
+     - slow and fast libraries, 5% derate
 
-Idle supply current at 1.2 V and 27 C is 2.41 mA (limit 3.8 mA).
+The three planted faults (a doubled preamplifier feedback capacitor, a Miller capacitor with a
+slipped decimal, and a controller that drops FAST one clock after PARK) were each caught in that run,
+and the layout fault of ``signoff/csa.toml`` (the dummy's gate rail drawn on to the reset switch's
+gate contact, shorting its two control nets) fails LVS.
 
-Threshold error before and after trim is not yet reported with mismatch: the trim bench of that run
-applied its read-out offset with the wrong sign, which has since been mended. One nominal run of the
-mended bench at tt without mismatch (``signoff sim signoff/nestrak.toml trim --corner tt --samples 0``)
-gives +0.59 mV on threshold one and -0.35 mV on threshold two, with window margins of 23.2 mV down
-and 24.4 mV up. At the corners other than tt the
-baseline still drifts while the controller searches, so the thresholds land several mV low and a
-5 fC hit does not fire.
+Threshold trim
+--------------
+
+Without trim, the thresholds sit where the ladder's nominal codes put them against the idle baseline
+and the comparators' offsets. Each trim run prints both (``untrimmed_th1_mv`` and ``error_th1_mv``,
+and their threshold-two twins, in its command log). Over the six seeds at each corner of the CI run
+of 85a8d94 the untrimmed errors were +0.05 to +4.74 mV on threshold one and -2.04 to +5.15 mV on
+threshold two, and the trimmed errors -0.70 to +0.61 mV on both, each read from a baseline that moved less than
+0.1 mV over the read-out and with both states read 0.1 mV either side of the flip point.
+
+Peaking against R·C
+-------------------
+
+The shaper's time constants are rppd and cap_cmim products, which move from 0.82 to 1.22 of their
+typical value over the corners. The pulse bench takes R·C from an rppd and a cap_cmim drawn as the
+low-pass's R2 and C1 and compares the 5 fC hit-to-peak time with its typical 19.79 ns scaled by it:
+-5.7% at ss_cold and +8.9% at ff_hot miss the 5% band, the other corners lie inside. The part that
+does not scale is the preamplifier's settling (``signoff/pending``).
+
+Noise by block
+--------------
+
+From ``signoff sim signoff/nestrak.toml noise --corner tt,ss_hot`` on the landing commit's circuits
+(the noise bench sums each block's device noise sources, 1 kHz to 1 GHz, at SHOUT in operation):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt, % of the power
+     - ss_hot, % of the power
+   * - preamplifier
+     - 51.7
+     - 50.1
+   * - detector (tube and its 50 ohm)
+     - 22.3
+     - 19.7
+   * - shaper op-amp
+     - 12.7
+     - 15.4
+   * - shaper network
+     - 10.1
+     - 11.1
+   * - divider
+     - 1.7
+     - 2.0
+   * - servo
+     - 1.4
+     - 1.5
+   * - bias
+     - 0.2
+     - 0.2
+   * - comparators, ladders, logic
+     - 0.0
+     - 0.0
+
+ENC is 0.139 fC rms at tt and 0.147 at ss_hot. In the calibration state (servo fast, between SHOUT
+and threshold two) the same runs give 0.255 and 0.271 mV rms: shaper op-amp 34 and 40%, servo 25
+and 20%, shaper network 16 and 16%, ladders 15 and 15%, divider 6 and 6%, parked preamplifier 3 and
+3%.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, and the whole channel, at slow and cold with fast
+passives, fast and hot at 1.14 V, and fast transistors with slow passives, through
+``crossings/crossings.toml``. Its one run so far was made on the third attempt of the search
+excursion (design notes, Baseline filters and start-up): the servo of the landing commit with a
+100-clock start-up wait and a 5 ns largest step in the timediff and pileup transients. The loop,
+pulse, noise, servo shift and trim benches there are the landing commit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - slow, cold, fast passives
+     - fast, hot, 1.14 V
+     - fast, slow passives
+   * - ENC, fC rms (0.2)
+     - 0.127
+     - 0.155
+     - 0.133
+   * - calibration-state noise, mV rms (0.25)
+     - 0.235
+     - 0.254, missed
+     - 0.254, missed
+   * - sensitivity, mV/fC (4 to 6)
+     - 5.28
+     - 4.89
+     - 4.97
+   * - hit to peak 5 / 100 fC, ns (30)
+     - 17.3 / 17.8
+     - 20.5 / 20.5
+     - 22.3 / 22.3
+   * - hit to peak against R·C, % (±5)
+     - +8.8, missed
+     - +2.4
+     - -6.9, missed
+   * - TIME_DIFF at 5 fC, ns; smallest fall
+     - stopped (time step)
+     - 4.57; 0.243
+     - 4.79; 0.238
+   * - pile-up shift, ns (±1)
+     - stopped (time step)
+     - -0.057
+     - -0.107
+   * - servo shift between modes, mV (±0.1)
+     - 0.014
+     - 0.033
+     - 0.012
+   * - phase margin csa open / closed, shaper, servo, deg
+     - 137 / 118, 64.1, 59.4
+     - 133 / 103, 70.2, 76.5
+     - 130 / 115, 60.5, 55.8
+   * - trim error, mV (±1); windows down / up, mV
+     - +0.14; 23.6 / 23.9
+     - -0.33; 23.1 / 24.5
+     - -0.33; 23.1 / 24.5
+   * - channel: hits, ready ns, start-up us
+     - 4, 139, 1.35
+     - 4, 142, 1.63
+     - 4, 158, 1.68
+   * - search excursion; drift after DONE, mV (0.1)
+     - 0.018; 0.039
+     - 0.019; 0.058
+     - 0.048; 0.032
+
+The trim runs hold no mismatch there (``--samples 0``). The timediff and pileup transients at
+slow, cold and fast passives stopped with a time step of 6e-21 s at node vdd during a hit, so they
+have no figure; ``signoff/pending`` lists them under corner_crossings.
+
+Run time
+--------
+
+The clean-clone ``.ci/run`` of 85a8d94 (empty HOME, CI=true, 8 cores) took 22 min 4 s of wall
+time and 153 CPU minutes (user and system time of the whole run). Minutes of each bench of the
+channel's configuration, from the file times of its run folders (8 runs at a time on 8 cores):
+trim 77.0 (24 runs), channel 24.6 (4), servo_shift 10.6 (24), noise 8.8, pulse 6.9, model 4.5,
+timediff 4.0, loop 3.3, flow 2.5, pileup 2.5 and current 0.2; the three faults took 192 s and
+``signoff/csa.toml`` about 15 s.

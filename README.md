@@ -21,38 +21,55 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from `signoff run signoff/nestrak.toml` on commit 048d916, schematic netlists with
-estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V,
-85 C) and ff_hot (1.26 V, 85 C). Worst is the worst corner's figure. Rows still open are listed in
-`signoff/pending` with their reasons.
+Figures from the full `signoff run signoff/nestrak.toml` of 98d166d, which the landing commit
+repeats in its CI run (same circuits and benches; only the controller flow's hold margin differs),
+at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
+preamplifier core is its extracted layout; every other block is a schematic netlist. Worst is the
+worst corner's figure. Open rows are in `signoff/pending` with their reasons; doc/datasheet.rst has
+the noise by block, the trim, the peaking against R·C and the crossings.
 
-| Row | Limit | Worst | Corners | Status |
+| Row | Limit | Worst | Range | Status |
 |---|---|---|---|---|
-| ENC on 10 pF, reset open | at most 0.2 fC rms | 0.226 (ss_hot) | 0.178 to 0.226 | open at ss_hot and ff_hot |
-| shaper sensitivity at 10 fC | 4.0 to 6.0 mV/fC | 4.26 (ss_hot) | 4.26 to 4.74 | met |
-| hit to peak, 5 fC | at most 30 ns | 25.2 (ss_hot) | 18.2 to 25.2 | met |
-| hit to peak, 100 fC | at most 30 ns | 27.6 (ss_hot) | 18.5 to 27.6 | met |
-| shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.26 (tt) | tt only | met |
-| TIME_DIFF at 5 fC | at most 20 ns | 4.33 (tt) | tt only | open at the other corners |
-| TIME_DIFF falls with charge | at least 0 ns | 0.19 (tt) | tt only | open at the other corners |
-| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | 0.013 (tt) | tt only | open at the other corners |
-| whole channel at tt, hits handled | at least 4 of 4 | 4 | tt | met |
-| whole channel at every corner | at least 4 of 4 | 2 (ss_hot) | 2 to 4 | open |
-| hit to ready | at most 200 ns | 310 (ss_cold) | 150 at tt | open |
-| start-up | at most 2 us | 1.79 (ss_cold) | 1.34 to 1.79 | open at ff_hot (not measured) |
-| thresholds after trim, windows | within 1 mV; margins at least 0 | not measured with mismatch | nominal tt: +0.59 and -0.35 mV, margins 23.2 and 24.4 mV | open |
-| supply current at 1.2 V, 27 C | at most 3.8 mA | 2.41 | tt | met |
-| preamplifier phase margin, reset open | at least 50 deg | 122.8 (ss_hot) | 122.8 to 139.2 | met |
-| preamplifier phase margin, reset closed | at least 50 deg | 109.6 (ff_hot) | 109.6 to 126.2 | met |
-| shaper op-amp phase margin | at least 50 deg | 89.3 (ss_hot) | 89.3 to 98.1 | met |
-| servo phase margin, slow and fast | at least 50 deg | 91.1 (ff_hot) | 91.1 to 93.8 | met |
-| model's 20 fC peak against transistors | -5 to 5% | not measured | | open |
+| ENC on 10 pF, reset open | at most 0.2 fC rms | 0.162 (ff_hot) | 0.115 to 0.162 | met (stretch 0.12 missed at three corners) |
+| shaper sensitivity at 10 fC | 4.0 to 6.0 mV/fC | 4.75 (ss_hot) | 4.75 to 5.20 | met |
+| hit to peak, 5 / 100 fC | at most 30 ns | 23.2 / 23.4 (ss_hot) | 17.7 to 23.4 | met |
+| hit to peak against the corner's R·C | -5 to 5% | +8.9 (ff_hot) | -5.7 to +8.9 | open |
+| shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.26 (tt) | tt | met |
+| TIME_DIFF at 5 fC | at most 20 ns | 5.56 (ss_hot) | 3.75 to 5.56 | met |
+| TIME_DIFF falls with charge | at least 0 ns | 0.202 (ff_hot) | 0.202 to 0.266 | met |
+| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.162 (ss_cold) | -0.162 to -0.064 | met |
+| whole channel, hits handled | 4 of 4 | 4 | every corner | met |
+| hit to ready | at most 200 ns | 168.6 (ss_cold) | 134.8 to 168.6 | met |
+| 2 fC hit ended by the time-out | 1 | 1 | every corner | met |
+| start-up | at most 2 us | 1.92 (ss_cold) | 1.02 to 1.92 | met |
+| baseline excursion during the search | at most 0.1 mV | 0.317 (ss_cold) | 0.021 to 0.317 | open at ss_cold |
+| baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.028 to 0.082 | met |
+| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.70 | -0.70 to +0.61 | met |
+| window margins down / up, 6 seeds a corner | at least 0 mV | 18.8 / 21.7 | 18.8 to 27.6 | met |
+| DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.034 (ff_hot) | 0.011 to 0.034 | met |
+| servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
+| calibration-state noise | at most 0.25 mV rms | 0.271 (ss_hot) | 0.220 to 0.271 | open at three corners |
+| supply current at 1.2 V, 27 C | at most 3.8 mA | 2.77 | tt | met |
+| preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 / 97.2 | 97.2 to 133.0 | met |
+| shaper op-amp / servo phase margin | at least 50 deg | 60.1 / 50.6 (ss_cold) | 50.6 to 70.2 | met |
+| model's 20 fC peak against transistors | -5 to 5% | 2.94 (ss_cold) | 1.06 to 2.94 | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | Icarus | met |
-| controller flow: violations, setup and hold slack (5% derate) | 0; at least 0 ns | 0; 18.17 ns; 0.074 ns | slow and fast libraries | met |
+| controller flow: violations, setup and hold slack (5% derate) | 0; at least 0 ns | 0; 18.20; 0.082 ns | slow and fast libraries | met |
+| preamplifier core alone (`signoff/csa.toml`): DRC, LVS, phase margin | 0; match; at least 50 deg | 0; match; 103.1 deg | 103.1 to 106.4, extracted, four corners | met |
 
-The three planted faults (a doubled preamplifier feedback capacitor, a Miller capacitor with a
-slipped decimal, and a controller that drops FAST one clock after PARK) were each caught by the
-same run.
+The three planted faults of the channel (a doubled preamplifier feedback capacitor, a Miller
+capacitor with a slipped decimal, and a controller that drops FAST one clock after PARK) and the
+layout fault of the preamplifier core (the dummy's gate rail drawn on to the reset switch's gate
+contact, which shorts the switch's two control nets) were each caught.
+
+## CI run time
+
+The clean-clone `.ci/run` of 85a8d94 (empty HOME, CI=true, 8 cores) took 22 min 4 s of wall time and
+153 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120 minutes.
+Minutes of each bench, from the file times of its run folders: trim 77.0 (24 runs), channel 24.6 (4),
+servo_shift 10.6 (24), noise 8.8, pulse 6.9, model 4.5, timediff 4.0, loop 3.3, flow 2.5, pileup 2.5,
+current 0.2; the three faults took 192 s and `signoff/csa.toml` about 15 s. That run gave the same
+figures as the full run of 98d166d above, and SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
 
 ## Sign-off
 
@@ -76,6 +93,7 @@ Python 3 with numpy, scipy and pytest.
 | `make layout` | draws the preamplifier core with Magic from `layout/csa_core.tcl` into `build/layout/csa_core.gds`, which every bench then simulates as extracted |
 | `make layout-png` | renders `doc/csa_layout.png` from that GDS |
 | `make test` | runs the pytest cases of the measurement code |
+| `make crossings` | runs each block's shortest bench at the three crossings of the specification's ranges, outside CI; logs in `build/crossings` |
 | `make signoff` | runs `signoff run signoff/nestrak.toml` |
 | `.ci/run` | what CI runs: installs the Python packages, builds, tests and signs off every configuration |
 
@@ -83,7 +101,7 @@ Python 3 with numpy, scipy and pytest.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block; `frontend.sp` joins them |
+| `circuits/` | one SPICE subcircuit a block; `frontend.sp` joins them; `csa_core.sp` is the drawn part of the preamplifier |
 | `layout/` | the Magic script of the preamplifier core, the GDS fix-up for its resistors and the picture script |
 | `rtl/` | `cal_ctrl.sv`, the calibration controller |
 | `tb/` | the controller's self-checking and reset testbenches for Icarus |
@@ -91,5 +109,6 @@ Python 3 with numpy, scipy and pytest.
 | `nestrak/` | measurement code run after each bench, and the command benches |
 | `model/` | `nestrak.va`, the Verilog-A model of the channel |
 | `flow/` | the controller's OpenROAD flow configuration and timing script |
+| `crossings/` | the configuration of the crossings run |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs they use, written by `tests/make_cases.py` |
