@@ -44,13 +44,13 @@ the noise by block, the trim, the peaking against R·C and the crossings.
 | start-up | at most 2 us | 1.92 (ss_cold) | 1.02 to 1.92 | met |
 | baseline excursion during the search | at most 0.1 mV | 0.317 (ss_cold) | 0.021 to 0.317 | open at ss_cold |
 | baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.028 to 0.082 | met |
-| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.70 | -0.70 to +0.61 | met |
-| window margins down / up, 6 seeds a corner | at least 0 mV | 18.8 / 21.7 | 18.8 to 27.6 | met |
+| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.70 (tt sample 5, ss_hot sample 6) | -0.70 to +0.61 | met |
+| window margins down / up, 6 seeds a corner | at least 0 mV | 18.8 (ff_hot) / 21.7 (ss_hot) | 18.8 to 23.8 / 21.7 to 27.6 | met |
 | DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.034 (ff_hot) | 0.011 to 0.034 | met |
 | servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
 | calibration-state noise | at most 0.25 mV rms | 0.271 (ss_hot) | 0.220 to 0.271 | open at three corners |
 | supply current at 1.2 V, 27 C | at most 3.8 mA | 2.77 | tt | met |
-| preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 / 97.2 | 97.2 to 133.0 | met |
+| preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 (ss_hot) / 97.2 (ff_hot) | 130.7 to 133.0 / 97.2 to 124.8 | met |
 | shaper op-amp / servo phase margin | at least 50 deg | 60.1 / 50.6 (ss_cold) | 50.6 to 70.2 | met |
 | model's 20 fC peak against transistors | -5 to 5% | 2.94 (ss_cold) | 1.06 to 2.94 | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | Icarus | met |
