@@ -251,6 +251,19 @@ together they bring the calibration-state noise to 0.24 mV at tt. The narrowed s
 servo's fast loop with 41 deg of margin in the search state, and a fast integrating capacitor of
 1.17 pF instead of 0.88 pF restored it to 62 deg.
 
+That left 0.220 to 0.271 mV over the corners (full ``signoff run`` of 98d166d), above 0.25 at three
+of them. Band-limited noise runs of the search state at tt (1 kHz to 10 MHz and 100 MHz to 1 GHz,
+per device) put 0.15 mV of the 0.255 mV above 100 MHz, with a density rising to 5.3 nV/rtHz at
+1 GHz, carried by the op-amp's devices, its Miller switch, R3 and the band switch. Above the
+op-amp's crossover the Miller capacitor ties the output device's gate to its drain, so the first
+stage's noise current reaches SHOUT through 1/gm of the output device, flat up to the output pole;
+a narrower op-amp cannot remove it. While PARK is high 5 pF now hangs on SHOUT through a 32 um
+switch, which puts that pole near 200 MHz, past the parked op-amp's 60 to 130 MHz crossover. The
+first cut left the capacitor's node floating in operation, and the pulse bench's operating point
+at ss_cold no longer converged; 200 kohm from that node to SHOUT holds it. The calibration-state
+noise is then within 0.25 mV at every corner (``signoff sim signoff/nestrak.toml noise`` at each
+corner).
+
 Simulation cost of the clock
 ----------------------------
 
@@ -275,3 +288,31 @@ Time-out hit
 With the multiple-feedback shaper at 5.0 mV/fC a 3 fC hit peaks at 15.1 mV at tt and fires comparator
 two about 12 ns after comparator one, so it no longer exercises the time-out. The channel bench
 keeps it and adds a 2 fC hit, which lies between the thresholds at every corner.
+
+Peaking against R·C
+-------------------
+
+The 5 fC hit-to-peak time should follow the shaper's R·C (rppd and cap_cmim, 0.82 to 1.22 of typical
+over the corners) within 5%. It missed by -5.7% at ss_cold and +8.9% at ff_hot (full ``signoff run``
+of 98d166d). Fitting hit-to-peak as a + b·(R·C) between tt and ff_hot gives a part a of about 8 ns
+that does not scale; the row needs a under about 4.5 ns at 19.8 ns. Three attempts, each measured
+with one 5 fC hit on the pulse bench's channel at tt and ff_hot:
+
+1. A low-Q first cut of the multiple-feedback low-pass (Q about 0.1 to 0.2): lowest noise, but the
+   tracking was no better.
+2. Other Q values and another split between R1·C_pz and the low-pass's poles: the tracking moved by
+   under 1%.
+3. The shaper network at twice the impedance (four pole-zero copies instead of eight, R1, R2 and R3
+   doubled, C1, C2 and the search capacitor halved), so that the preamplifier drives half the
+   load: its output reached 77% instead of 64% of its step in 5 ns, but hit-to-peak went from 19.79
+   to 18.56 ns at tt and from 17.66 to 16.57 ns at ff_hot, still +8.9% against R·C (a from 8.0 to
+   7.5 ns), and the network's noise power would double.
+
+Where a comes from, by replacing blocks of the same run with ideal ones: an ideal preamplifier (the
+hit's charge on 0.5 pF and 398 kohm) still leaves +7.0% at ff_hot, and an ideal preamplifier and an
+ideal op-amp (10 GHz) +5.5%, with a = 3.4 ns, 2 ns of it the centroid of the 1-2-1 ns hit itself
+and the rest from what the ideal blocks leave (switch and device capacitance on the network's nodes,
+the comparators' load), not split further. The real preamplifier adds about 4.6 ns,
+because its loop gain near its 66 MHz crossover is set by gm·R1 against the pole-zero network;
+bringing its settling near 1 ns on 10 pF would need roughly 95 mS, some 5 mA in its input device
+against the channel's 3.8 mA. The row stays in ``signoff/pending`` with these figures.
