@@ -235,6 +235,17 @@ Three attempts, each a full ``signoff run`` of the channel's configuration:
    transients: the channel at ss_cold, the timediff bench at two corners and the pileup bench at
    two corners stopped with a time step of 6e-21 s during a hit.
 
+A fourth attempt went the other way, with the first switch: a fast integrating capacitor of 1.87 pF
+instead of 1.17 pF and a zero resistor of 120 kohm instead of 150 kohm raised the search-state margin
+at ss_cold from 50.5 to 66.9 deg (crossover 0.72 MHz), but the fast loop's crossover fell to 0.50 MHz
+at ss_hot, and at ss_cold the channel bench gave 0.51 mV of excursion and a 2.30 us start-up, over
+the locked 2 us (``signoff sim signoff/nestrak.toml channel --corner ss_cold`` on a scratch copy).
+A power-up run of the channel with the controller's reset state held (18 s a run) shows why: from
+1.8 us on g2 lags the follower's output by the switch's 6.1 kohm against the 40 pF, 0.245 us, and a
+slower loop only stretches the approach. A longer degeneration resistor under the correction source
+(100 and 140 um instead of 70 um, to lower g2 and open the switch's nmos) did not help either (0.88
+and 0.32 mV in the same power-up run). The switch's resistance at ss_cold stays the cause.
+
 The channel keeps the servo, wait and benches of 98d166d, whose full run completed every bench at
 every corner, and the row stands in ``signoff/pending`` with its 0.32 mV. The next step is the
 time-step failure during hits, which decides which of these servos can land.

@@ -108,9 +108,11 @@ rows below give each failing case of that review with the fix and the run that c
    * - Servo noise: the servo carried about 70% of SHOUT's noise power at ss_hot, ENC 0.226 fC, and
        the calibration-state noise was 0.38 mV rms at tt.
      - serious
-     - Same redesign; the noise bench sums the noise sources of each block.
+     - Same redesign; the noise bench sums the noise sources of each block. For the search the
+       shaper's band is narrowed while PARK is high, and 5 pF on SHOUT puts the op-amp's output
+       pole near 200 MHz, which takes the flat noise above its crossover off the comparators.
      - ``noise.enc_fc`` at four corners; ``noise.servo_share_pct`` at most 10%;
-       ``noise.cal_noise_mv``
+       ``noise.cal_noise_mv`` at most 0.25 mV at four corners
    * - Baseline moving during the search: 13 to 30 mV between 1.0 and 2.0 us at the corners, with the
        references rising with the supply.
      - serious
@@ -131,7 +133,9 @@ rows below give each failing case of that review with the fix and the run that c
        to 27.6 ns, and the model's low-pass could not follow it.
      - serious
      - Multiple-feedback low-pass whose poles are its own R and C, on a faster Miller op-amp with
-       no output load capacitor. While PARK is high its band is narrowed for the search.
+       no output load capacitor. While PARK is high its band is narrowed for the search. Peaking
+       against R·C is still open after three attempts: about 8 ns of the 19.8 ns do not scale
+       (design notes, Peaking against R·C).
      - pulse rows at four corners; ``pulse.tpeak_rc_error_pct``; ``loop.shaper_pm_deg`` in
        operation and in the search state; ``model.peak_error_pct``
    * - CI time: about 500 CPU minutes, trim 282 of them.
