@@ -34,6 +34,11 @@ cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f
 
+* The operating point at ss_cold does not converge with the project's 1e11 shunt (gmin stepping
+* fails and source stepping gives up), as in the loop bench; 1 Gohm pulls the 5 Mohm-filtered
+* bias gates of the preamplifier by about 0.5%.
+.options rshunt=1e9
+
 .control
 set num_threads=1
 op

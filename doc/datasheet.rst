@@ -235,8 +235,11 @@ Peaking against R·C
 The shaper's time constants are rppd and cap_cmim products, which move from 0.82 to 1.22 of their
 typical value over the corners. The pulse bench takes R·C from an rppd and a cap_cmim drawn as the
 low-pass's R2 and C1 and compares the 5 fC hit-to-peak time with its typical 19.79 ns scaled by it:
--5.7% at ss_cold and +8.9% at ff_hot miss the 5% band, the other corners lie inside. The part that
-does not scale is the preamplifier's settling (``signoff/pending``).
+-5.6% at ss_cold and +8.9% at ff_hot (full ``signoff run`` of febda91) miss the 5% band. About 8 ns of the 19.8 ns do not scale with R·C: the 1-2-1 ns hit's
+own 2 ns centroid, about 4.6 ns of the preamplifier's settling against the pole-zero network, and
+the op-amp and node capacitance. With an ideal preamplifier and an ideal op-amp in the same run the
+miss at ff_hot is still +5.5%. Three attempts on the shaper left it near +8.9% (design notes,
+Peaking against R·C), and the row stands in ``signoff/pending``.
 
 Noise by block
 --------------
@@ -285,10 +288,7 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench, and the whole channel, at slow and cold with fast
 passives, fast and hot at 1.14 V, and fast transistors with slow passives, through
-``crossings/crossings.toml``. Its one run so far was made on the third attempt of the search
-excursion (design notes, Baseline filters and start-up): the servo of the landing commit with a
-100-clock start-up wait and a 5 ns largest step in the timediff and pileup transients. The loop,
-pulse, noise, servo shift and trim benches there are the landing commit's.
+``crossings/crossings.toml``. Figures from its run on 6897880 (24 runs, 12 min on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -302,53 +302,56 @@ pulse, noise, servo shift and trim benches there are the landing commit's.
      - 0.155
      - 0.133
    * - calibration-state noise, mV rms (0.25)
-     - 0.235
-     - 0.254, missed
-     - 0.254, missed
+     - 0.209
+     - 0.226
+     - 0.231
    * - sensitivity, mV/fC (4 to 6)
      - 5.28
      - 4.89
-     - 4.97
+     - 4.96
    * - hit to peak 5 / 100 fC, ns (30)
      - 17.3 / 17.8
      - 20.5 / 20.5
      - 22.3 / 22.3
    * - hit to peak against R·C, % (±5)
-     - +8.8, missed
+     - +8.9, missed
      - +2.4
      - -6.9, missed
    * - TIME_DIFF at 5 fC, ns; smallest fall
-     - stopped (time step)
-     - 4.57; 0.243
+     - 3.51; 0.177
+     - 4.56; 0.252
      - 4.79; 0.238
    * - pile-up shift, ns (±1)
-     - stopped (time step)
-     - -0.057
-     - -0.107
+     - -0.094
+     - -0.053
+     - -0.124
    * - servo shift between modes, mV (±0.1)
      - 0.014
      - 0.033
      - 0.012
    * - phase margin csa open / closed, shaper, servo, deg
-     - 137 / 118, 64.1, 59.4
-     - 133 / 103, 70.2, 76.5
-     - 130 / 115, 60.5, 55.8
-   * - trim error, mV (±1); windows down / up, mV
-     - +0.14; 23.6 / 23.9
-     - -0.33; 23.1 / 24.5
-     - -0.33; 23.1 / 24.5
+     - 137 / 118, 63.9, 59.3
+     - 133 / 103, 70.1, 76.4
+     - 130 / 115, 60.2, 55.6
+   * - trim error th1 / th2, mV (±1); windows down / up, mV
+     - +0.14 / +0.14; 23.6 / 23.9
+     - -0.33 / -0.33; 23.1 / 24.5
+     - -0.42 / -0.33; 23.2 / 24.5
    * - channel: hits, ready ns, start-up us
-     - 4, 139, 1.35
+     - stopped (time step); 4, 139, 1.35 with a 2 ns largest step
      - 4, 142, 1.63
-     - 4, 158, 1.68
+     - 4, 158, 1.67
    * - search excursion; drift after DONE, mV (0.1)
-     - 0.018; 0.039
-     - 0.019; 0.058
-     - 0.048; 0.032
+     - stopped; 0.021; 0.039 with a 2 ns largest step
+     - 0.089; 0.057
+     - 0.133, missed; 0.032
 
-The trim runs hold no mismatch there (``--samples 0``). The timediff and pileup transients at
-slow, cold and fast passives stopped with a time step of 6e-21 s at node vdd during a hit, so they
-have no figure; ``signoff/pending`` lists them under corner_crossings.
+The trim runs hold no mismatch there (``--samples 0``). The channel transient at slow,
+cold and fast passives stopped at 9.94 us, as the 2 fC hit returned through threshold one, with a
+time step of 6e-21 s. Rerun by hand from the same deck with a largest step of 2 ns instead of 5 ns,
+or with reltol 5e-5, it completed with the figures given above (identical in both reruns);
+with abstol 1e-11 it stopped again at 9.44 us. ``signoff/pending`` lists the stop, the search
+excursion at fast transistors with slow passives and the peaking misses under corner_crossings.
 
 Run time
 --------
