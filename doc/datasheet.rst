@@ -80,7 +80,8 @@ Blocks
      - Pole-zero network of eight copies of the preamplifier's Cf and Rf, into an inverting
        multiple-feedback second-order low-pass (R1 1.1 kohm, C1 2.1 pF, R2 24 kohm, R3 700 ohm,
        C2 0.53 pF) on a two-stage Miller op-amp of about 1 mA. While PARK is high 1.5 pF more across
-       C2 and 3 pF more Miller capacitance narrow its band for the search.
+       C2 and 3 pF more Miller capacitance narrow its band for the search, and 5 pF on SHOUT puts the
+       op-amp's output pole near 200 MHz.
    * - servo
      - ``circuits/servo.sp``
      - Folded-cascode transconductor with the same devices and currents in both modes. The slow
@@ -114,14 +115,14 @@ Layout
 The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device generators)
 and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
 match and the core's own phase margin on the extracted netlist, 103.1 to 106.4 deg over the four
-corners (CI run of 85a8d94).
+corners (CI run of 924910b).
 
 Results
 -------
 
-Figures from the full ``signoff run signoff/nestrak.toml`` of 98d166d, which the landing commit
-repeats in its CI run: the circuits and benches are the same, and only the controller flow's hold
-margin differs. The preamplifier core is the extracted layout with its parallel fingers merged; every
+Figures from the clean-clone CI run of 924910b; the full ``signoff run signoff/nestrak.toml`` of
+febda91 gave the same figures, but no model figure at ss_cold, whose operating point 924910b mends
+in the model bench. The preamplifier core is the extracted layout with its parallel fingers merged; every
 other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
 six mismatch samples at each corner, the servo shift row six. Rows still open are in
 ``signoff/pending`` with their reasons.
@@ -140,7 +141,7 @@ six mismatch samples at each corner, the servo shift row six. Rows still open ar
    * - sensitivity at 10 fC
      - 4.0 to 6.0 mV/fC
      - 4.75 (ss_hot)
-     - 4.75 to 5.20
+     - 4.75 to 5.19
    * - hit to peak, 5 / 100 fC
      - at most 30 ns
      - 23.2 / 23.4 (ss_hot)
@@ -148,15 +149,15 @@ six mismatch samples at each corner, the servo shift row six. Rows still open ar
    * - 5 fC hit to peak against the corner's R·C
      - -5 to 5%
      - +8.9 (ff_hot), open
-     - -5.7 (ss_cold) to +8.9
+     - -5.6 (ss_cold) to +8.9
    * - TIME_DIFF at 5 fC; smallest fall between charges
      - at most 20 ns; at least 0
-     - 5.56 (ss_hot); 0.202 (ff_hot)
-     - 3.75 to 5.56; 0.202 to 0.266
+     - 5.56 (ss_hot); 0.203 (ff_hot)
+     - 3.75 to 5.56; 0.203 to 0.268
    * - pile-up shift, 5 fC 250 ns after 100 fC
      - -1 to 1 ns
-     - -0.162 (ss_cold)
-     - -0.162 to -0.064
+     - -0.158 (ss_cold)
+     - -0.158 to -0.066
    * - whole channel, hits handled; hit to ready
      - 4 of 4; at most 200 ns
      - 4; 168.6 (ss_cold)
@@ -167,40 +168,40 @@ six mismatch samples at each corner, the servo shift row six. Rows still open ar
      - 1.02 to 1.92
    * - baseline excursion during the search; drift after DONE
      - at most 0.1 mV each
-     - 0.317 (ss_cold), open; 0.082 (ff_hot)
-     - 0.021 to 0.317; 0.028 to 0.082
+     - 0.318 (ss_cold), open; 0.082 (ff_hot)
+     - 0.021 to 0.318; 0.028 to 0.082
    * - thresholds after trim, less their targets
      - -1 to 1 mV
-     - -0.70 (tt sample 5 and ss_hot sample 6)
-     - -0.70 to +0.61
+     - -0.61 (ss_hot sample 5)
+     - -0.61 to +0.52
    * - window margins down / up
      - at least 0 mV
-     - 18.8 (ff_hot) / 21.7 (ss_hot)
-     - 18.8 to 23.8 / 21.7 to 27.6
+     - 20.3 (ff_hot) / 19.8 (ss_cold)
+     - 20.3 to 26.5 / 19.8 to 26.1
    * - DC shift of SHOUT between the servo's modes
      - -0.1 to 0.1 mV
-     - 0.034 (ff_hot)
-     - 0.011 to 0.034
+     - 0.035 (ff_hot)
+     - 0.011 to 0.035
    * - servo share of the output noise power
      - at most 10%
      - 1.47 (ss_hot)
      - 1.38 to 1.47
    * - calibration-state noise, SHOUT to a threshold
      - at most 0.25 mV rms
-     - 0.271 (ss_hot), open
-     - 0.220 to 0.271
+     - 0.245 (ff_hot)
+     - 0.194 to 0.245
    * - phase margin: preamplifier reset open / closed
      - at least 50 deg
      - 130.7 (ss_hot) / 97.2 (ff_hot)
      - 130.7 to 133.0 / 97.2 to 124.8
    * - phase margin: shaper op-amp / servo
      - at least 50 deg
-     - 60.1 / 50.6 (ss_cold)
-     - 60.1 to 70.1 / 50.6 to 70.2
+     - 59.7 / 50.5 (ss_cold)
+     - 59.7 to 69.9 / 50.5 to 70.1
    * - Verilog-A model's 20 fC peak against the transistors
      - -5 to 5%
-     - 2.94 (ss_cold)
-     - 1.06 to 2.94
+     - 2.54 (ss_cold)
+     - 1.07 to 2.54
    * - idle supply current at 1.2 V, 27 C
      - at most 3.8 mA
      - 2.77 (tt)
@@ -225,8 +226,8 @@ Threshold trim
 Without trim, the thresholds sit where the ladder's nominal codes put them against the idle baseline
 and the comparators' offsets. Each trim run prints both (``untrimmed_th1_mv`` and ``error_th1_mv``,
 and their threshold-two twins, in its command log). Over the six seeds at each corner of the CI run
-of 85a8d94 the untrimmed errors were +0.05 to +4.74 mV on threshold one and -2.04 to +5.15 mV on
-threshold two, and the trimmed errors -0.70 to +0.61 mV on both, each read from a baseline that moved less than
+of 924910b the untrimmed errors were -2.64 to +2.21 mV on threshold one and -3.96 to +3.55 mV on
+threshold two, and the trimmed errors -0.61 to +0.52 mV on both, each read from a baseline that moved less than
 0.1 mV over the read-out and with both states read 0.1 mV either side of the flip point.
 
 Peaking against R·C
@@ -235,7 +236,7 @@ Peaking against R·C
 The shaper's time constants are rppd and cap_cmim products, which move from 0.82 to 1.22 of their
 typical value over the corners. The pulse bench takes R·C from an rppd and a cap_cmim drawn as the
 low-pass's R2 and C1 and compares the 5 fC hit-to-peak time with its typical 19.79 ns scaled by it:
--5.6% at ss_cold and +8.9% at ff_hot (full ``signoff run`` of febda91) miss the 5% band. About 8 ns of the 19.8 ns do not scale with R·C: the 1-2-1 ns hit's
+-5.6% at ss_cold and +8.9% at ff_hot (CI run of 924910b) miss the 5% band. About 8 ns of the 19.8 ns do not scale with R·C: the 1-2-1 ns hit's
 own 2 ns centroid, about 4.6 ns of the preamplifier's settling against the pole-zero network, and
 the op-amp and node capacitance. With an ideal preamplifier and an ideal op-amp in the same run the
 miss at ff_hot is still +5.5%. Three attempts on the shaper left it near +8.9% (design notes,
@@ -264,7 +265,7 @@ From ``signoff sim signoff/nestrak.toml noise --corner tt,ss_hot`` on the landin
      - 15.4
    * - shaper network
      - 10.1
-     - 11.1
+     - 11.2
    * - divider
      - 1.7
      - 2.0
@@ -279,9 +280,10 @@ From ``signoff sim signoff/nestrak.toml noise --corner tt,ss_hot`` on the landin
      - 0.0
 
 ENC is 0.139 fC rms at tt and 0.147 at ss_hot. In the calibration state (servo fast, between SHOUT
-and threshold two) the same runs give 0.255 and 0.271 mV rms: shaper op-amp 34 and 40%, servo 25
-and 20%, shaper network 16 and 16%, ladders 15 and 15%, divider 6 and 6%, parked preamplifier 3 and
-3%.
+and threshold two) the same runs give 0.228 and 0.235 mV rms: servo 32 and 27%, shaper op-amp 19
+and 22%, ladders 19 and 20%, shaper network 17 and 18%, divider 8 and 8%, parked preamplifier 4 and
+4%. Before the 5 pF that PARK hangs on SHOUT, the op-amp carried 34 and 40% of 0.255 and 0.271 mV
+rms, most of it above 100 MHz (design notes, Calibration-state noise).
 
 Crossings
 ---------
@@ -356,9 +358,14 @@ excursion at fast transistors with slow passives and the peaking misses under co
 Run time
 --------
 
-The clean-clone ``.ci/run`` of 85a8d94 (empty HOME, CI=true, 8 cores) took 22 min 4 s of wall
-time and 153 CPU minutes (user and system time of the whole run). Minutes of each bench of the
-channel's configuration, from the file times of its run folders (8 runs at a time on 8 cores):
-trim 77.0 (24 runs), channel 24.6 (4), servo_shift 10.6 (24), noise 8.8, pulse 6.9, model 4.5,
-timediff 4.0, loop 3.3, flow 2.5, pileup 2.5 and current 0.2; the three faults took 192 s and
-``signoff/csa.toml`` about 15 s.
+The clean-clone ``.ci/run`` of 924910b (empty HOME, CI=true, 8 cores) took 30 min 56 s of wall
+time and 223 CPU minutes (user and system time of the whole run), over the budget of about 200.
+Minutes of each bench of the channel's configuration, from the file times of its run folders (8
+runs at a time on 8 cores): trim 117.8 (24 runs), channel 51.8 (4), servo_shift 13.3 (24), noise
+10.3, pulse 7.2, model 6.0, timediff 5.7, loop 4.9, pileup 4.0, flow 3.1 and current 0.2; the three
+faults took 243 s and ``signoff/csa.toml`` about 15 s. The clean-clone run of 85a8d94 took 153 CPU
+minutes (trim 77.0, channel 24.6). Each channel deck of this run took exactly the time points of the same deck
+run by ``signoff sim`` at 16:15 (24919 at tt), which took 6.7 minutes there, 13 in CI and 9.1 when
+run again at 18:35. Run side by side at tt at 18:35, the trim and channel benches took 287 and 548 s
+on 924910b and 277 and 571 s with the shaper before its search load. The rise is the machine's
+speed, not the circuit; the trim bench, half of the total, is where a cut has to come from.

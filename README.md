@@ -21,8 +21,8 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from the full `signoff run signoff/nestrak.toml` of 98d166d, which the landing commit
-repeats in its CI run (same circuits and benches; only the controller flow's hold margin differs),
+Figures from the clean-clone CI run of 924910b (the full `signoff run signoff/nestrak.toml` of
+febda91 gave the same figures, but no model figure at ss_cold, whose operating point 924910b mends),
 at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
 preamplifier core is its extracted layout; every other block is a schematic netlist. Worst is the
 worst corner's figure. Open rows are in `signoff/pending` with their reasons; doc/datasheet.rst has
@@ -31,28 +31,28 @@ the noise by block, the trim, the peaking against R·C and the crossings.
 | Row | Limit | Worst | Range | Status |
 |---|---|---|---|---|
 | ENC on 10 pF, reset open | at most 0.2 fC rms | 0.162 (ff_hot) | 0.115 to 0.162 | met (stretch 0.12 missed at three corners) |
-| shaper sensitivity at 10 fC | 4.0 to 6.0 mV/fC | 4.75 (ss_hot) | 4.75 to 5.20 | met |
+| shaper sensitivity at 10 fC | 4.0 to 6.0 mV/fC | 4.75 (ss_hot) | 4.75 to 5.19 | met |
 | hit to peak, 5 / 100 fC | at most 30 ns | 23.2 / 23.4 (ss_hot) | 17.7 to 23.4 | met |
-| hit to peak against the corner's R·C | -5 to 5% | +8.9 (ff_hot) | -5.7 to +8.9 | open |
+| hit to peak against the corner's R·C | -5 to 5% | +8.9 (ff_hot) | -5.6 to +8.9 | open after three attempts |
 | shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.26 (tt) | tt | met |
 | TIME_DIFF at 5 fC | at most 20 ns | 5.56 (ss_hot) | 3.75 to 5.56 | met |
-| TIME_DIFF falls with charge | at least 0 ns | 0.202 (ff_hot) | 0.202 to 0.266 | met |
-| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.162 (ss_cold) | -0.162 to -0.064 | met |
+| TIME_DIFF falls with charge | at least 0 ns | 0.203 (ff_hot) | 0.203 to 0.268 | met |
+| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.158 (ss_cold) | -0.158 to -0.066 | met |
 | whole channel, hits handled | 4 of 4 | 4 | every corner | met |
 | hit to ready | at most 200 ns | 168.6 (ss_cold) | 134.8 to 168.6 | met |
 | 2 fC hit ended by the time-out | 1 | 1 | every corner | met |
 | start-up | at most 2 us | 1.92 (ss_cold) | 1.02 to 1.92 | met |
-| baseline excursion during the search | at most 0.1 mV | 0.317 (ss_cold) | 0.021 to 0.317 | open at ss_cold |
+| baseline excursion during the search | at most 0.1 mV | 0.318 (ss_cold) | 0.021 to 0.318 | open at ss_cold after four attempts |
 | baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.028 to 0.082 | met |
-| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.70 (tt sample 5, ss_hot sample 6) | -0.70 to +0.61 | met |
-| window margins down / up, 6 seeds a corner | at least 0 mV | 18.8 (ff_hot) / 21.7 (ss_hot) | 18.8 to 23.8 / 21.7 to 27.6 | met |
-| DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.034 (ff_hot) | 0.011 to 0.034 | met |
+| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.61 (ss_hot sample 5) | -0.61 to +0.52 | met |
+| window margins down / up, 6 seeds a corner | at least 0 mV | 20.3 (ff_hot) / 19.8 (ss_cold) | 20.3 to 26.5 / 19.8 to 26.1 | met |
+| DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.035 (ff_hot) | 0.011 to 0.035 | met |
 | servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
-| calibration-state noise | at most 0.25 mV rms | 0.271 (ss_hot) | 0.220 to 0.271 | open at three corners |
+| calibration-state noise | at most 0.25 mV rms | 0.245 (ff_hot) | 0.194 to 0.245 | met |
 | supply current at 1.2 V, 27 C | at most 3.8 mA | 2.77 | tt | met |
 | preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 (ss_hot) / 97.2 (ff_hot) | 130.7 to 133.0 / 97.2 to 124.8 | met |
-| shaper op-amp / servo phase margin | at least 50 deg | 60.1 / 50.6 (ss_cold) | 50.6 to 70.2 | met |
-| model's 20 fC peak against transistors | -5 to 5% | 2.94 (ss_cold) | 1.06 to 2.94 | met |
+| shaper op-amp / servo phase margin | at least 50 deg | 59.7 / 50.5 (ss_cold) | 59.7 to 69.9 / 50.5 to 70.1 | met |
+| model's 20 fC peak against transistors | -5 to 5% | 2.54 (ss_cold) | 1.07 to 2.54 | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | Icarus | met |
 | controller flow: violations, setup and hold slack (5% derate) | 0; at least 0 ns | 0; 18.20; 0.082 ns | slow and fast libraries | met |
 | preamplifier core alone (`signoff/csa.toml`): DRC, LVS, phase margin | 0; match; at least 50 deg | 0; match; 103.1 deg | 103.1 to 106.4, extracted, four corners | met |
@@ -64,12 +64,14 @@ contact, which shorts the switch's two control nets) were each caught.
 
 ## CI run time
 
-The clean-clone `.ci/run` of 85a8d94 (empty HOME, CI=true, 8 cores) took 22 min 4 s of wall time and
-153 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120 minutes.
-Minutes of each bench, from the file times of its run folders: trim 77.0 (24 runs), channel 24.6 (4),
-servo_shift 10.6 (24), noise 8.8, pulse 6.9, model 4.5, timediff 4.0, loop 3.3, flow 2.5, pileup 2.5,
-current 0.2; the three faults took 192 s and `signoff/csa.toml` about 15 s. That run gave the same
-figures as the full run of 98d166d above, and SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
+The clean-clone `.ci/run` of 924910b (empty HOME, CI=true, 8 cores) took 30 min 56 s of wall time
+and 223 CPU minutes, over the budget of about 200 that a 2-core machine needs under CI's 120
+minutes. Minutes of each bench, from the file times of its run folders: trim 117.8 (24 runs),
+channel 51.8 (4), servo_shift 13.3 (24), noise 10.3, pulse 7.2, model 6.0, timediff 5.7, loop 4.9,
+pileup 4.0, flow 3.1, current 0.2; the three faults took 243 s and `signoff/csa.toml` about 15 s.
+The same benches took 153 CPU minutes in the clean-clone run of 85a8d94; the datasheet's Run time
+section shows that the rise is this virtual machine's speed on the day, not the circuit. That run
+gave SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
 
 ## Sign-off
 
