@@ -44,7 +44,7 @@ xtsp narrow parkb SHOUT VDD sg13_lv_pmos w=8u l=0.13u
 * Above the op-amp's crossover its output noise is flat (first-stage noise current into 1/gm of
 * the output device) up to the output pole, and 300 MHz to 1 GHz held a quarter of the search-state
 * noise. While PARK is high 5 pF on SHOUT puts that pole near 200 MHz, past the parked loop's
-* crossover; the switch's 100 ohm leaves a floor of about 0.4 above 300 MHz.
+* crossover (60 to 130 MHz over the corners).
 xtlp SHOUT parkb lpf VDD sg13_lv_pmos w=32u l=0.13u ng=4
 xtln SHOUT PARK lpf VSS sg13_lv_nmos w=8u l=0.13u
 xclp lpf VSS cap_cmim w=57.7u l=57.7u              ; 5 pF
