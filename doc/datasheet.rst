@@ -358,14 +358,18 @@ excursion at fast transistors with slow passives and the peaking misses under co
 Run time
 --------
 
-The clean-clone ``.ci/run`` of 924910b (empty HOME, CI=true, 8 cores) took 30 min 56 s of wall
-time and 223 CPU minutes (user and system time of the whole run), over the budget of about 200.
-Minutes of each bench of the channel's configuration, from the file times of its run folders (8
-runs at a time on 8 cores): trim 117.8 (24 runs), channel 51.8 (4), servo_shift 13.3 (24), noise
-10.3, pulse 7.2, model 6.0, timediff 5.7, loop 4.9, pileup 4.0, flow 3.1 and current 0.2; the three
-faults took 243 s and ``signoff/csa.toml`` about 15 s. The clean-clone run of 85a8d94 took 153 CPU
-minutes (trim 77.0, channel 24.6). Each channel deck of this run took exactly the time points of the same deck
-run by ``signoff sim`` at 16:15 (24919 at tt), which took 6.7 minutes there, 13 in CI and 9.1 when
-run again at 18:35. Run side by side at tt at 18:35, the trim and channel benches took 287 and 548 s
-on 924910b and 277 and 571 s with the shaper before its search load. The rise is the machine's
-speed, not the circuit; the trim bench, half of the total, is where a cut has to come from.
+The clean-clone ``.ci/run`` of 87eb867 (empty HOME, CI=true, 8 cores) took 24 min 44 s of wall
+time and 176 CPU minutes (user and system time of the whole run). Minutes of each bench of the
+channel's configuration, from the file times of its run folders (8 runs at a time on 8 cores):
+trim 91.2 (24 runs), channel 39.7 (4), servo_shift 12.0 (24), noise 8.4, pulse 6.2, model 5.1,
+timediff 4.3, loop 4.2, pileup 2.9, flow 2.8 and current 0.2; the three faults took 207 s and
+``signoff/csa.toml`` about 15 s.
+
+The clean-clone run of 924910b, an hour earlier with the same circuits and benches and the same
+figures, took 30 min 56 s and 223 CPU minutes (trim 117.8, channel 51.8), and that of 85a8d94 in
+the previous issue's last stop 153 (trim 77.0, channel 24.6). Each channel deck of the 924910b run
+took exactly the time points of the same deck run by ``signoff sim`` at 16:15 (24919 at tt), which
+took 6.7 minutes there, 13 in that CI run and 9.1 when run again at 18:35. Run side by side at tt at
+18:35, the trim and channel benches took 287 and 548 s on 924910b and 277 and 571 s with the shaper
+before its search load. The spread is this virtual machine's speed, not the circuit; the trim bench,
+half of the total, is where a cut has to come from to keep a margin under the budget of about 200.

@@ -21,8 +21,9 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from the clean-clone CI run of 924910b (the full `signoff run signoff/nestrak.toml` of
-febda91 gave the same figures, but no model figure at ss_cold, whose operating point 924910b mends),
+Figures from the clean-clone CI run of 924910b, which the CI run of 87eb867 repeats figure for figure
+(the full `signoff run signoff/nestrak.toml` of febda91 gave the same figures, but no model figure at
+ss_cold, whose operating point 924910b mends),
 at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
 preamplifier core is its extracted layout; every other block is a schematic netlist. Worst is the
 worst corner's figure. Open rows are in `signoff/pending` with their reasons; doc/datasheet.rst has
@@ -64,13 +65,13 @@ contact, which shorts the switch's two control nets) were each caught.
 
 ## CI run time
 
-The clean-clone `.ci/run` of 924910b (empty HOME, CI=true, 8 cores) took 30 min 56 s of wall time
-and 223 CPU minutes, over the budget of about 200 that a 2-core machine needs under CI's 120
-minutes. Minutes of each bench, from the file times of its run folders: trim 117.8 (24 runs),
-channel 51.8 (4), servo_shift 13.3 (24), noise 10.3, pulse 7.2, model 6.0, timediff 5.7, loop 4.9,
-pileup 4.0, flow 3.1, current 0.2; the three faults took 243 s and `signoff/csa.toml` about 15 s.
-The same benches took 153 CPU minutes in the clean-clone run of 85a8d94; the datasheet's Run time
-section shows that the rise is this virtual machine's speed on the day, not the circuit. That run
+The clean-clone `.ci/run` of 87eb867 (empty HOME, CI=true, 8 cores) took 24 min 44 s of wall time
+and 176 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120
+minutes. Minutes of each bench, from the file times of its run folders: trim 91.2 (24 runs),
+channel 39.7 (4), servo_shift 12.0 (24), noise 8.4, pulse 6.2, model 5.1, timediff 4.3, loop 4.2,
+pileup 2.9, flow 2.8, current 0.2; the three faults took 207 s and `signoff/csa.toml` about 15 s.
+The same run of 924910b, an hour earlier on the same machine with the same figures, took 30 min 56 s
+and 223 CPU minutes: this virtual machine's speed moves by that much (datasheet, Run time). Both
 gave SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
 
 ## Sign-off
