@@ -350,7 +350,7 @@ passives, fast and hot at 1.14 V, and fast transistors with slow passives, throu
 
 The trim runs hold no mismatch there (``--samples 0``). The channel transient at slow,
 cold and fast passives stopped at 9.94 us, as the 2 fC hit returned through threshold one, with a
-time step of 6e-21 s. Rerun by hand from the same deck with a largest step of 2 ns instead of 5 ns,
+time step of 6e-21 s. Rerun outside signoff from the same deck with a largest step of 2 ns instead of 5 ns,
 or with reltol 5e-5, it completed with the figures given above (identical in both reruns);
 with abstol 1e-11 it stopped again at 9.44 us. ``signoff/pending`` lists the stop, the search
 excursion at fast transistors with slow passives and the peaking misses under corner_crossings.

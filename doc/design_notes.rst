@@ -306,8 +306,9 @@ Peaking against R·C
 The 5 fC hit-to-peak time should follow the shaper's R·C (rppd and cap_cmim, 0.82 to 1.22 of typical
 over the corners) within 5%. It missed by -5.7% at ss_cold and +8.9% at ff_hot (full ``signoff run``
 of 98d166d). Fitting hit-to-peak as a + b·(R·C) between tt and ff_hot gives a part a of about 8 ns
-that does not scale; the row needs a under about 4.5 ns at 19.8 ns. Three attempts, each measured
-with one 5 fC hit on the pulse bench's channel at tt and ff_hot:
+that does not scale; the row needs a under about 4.5 ns at 19.8 ns. Three attempts, the first two
+made when the multiple-feedback low-pass was built (Multiple-feedback shaper above), the third
+measured with one 5 fC hit on the pulse bench's channel at tt and ff_hot:
 
 1. A low-Q first cut of the multiple-feedback low-pass (Q about 0.1 to 0.2): lowest noise, but the
    tracking was no better.
@@ -323,7 +324,7 @@ Where a comes from, by replacing blocks of the same run with ideal ones: an idea
 hit's charge on 0.5 pF and 398 kohm) still leaves +7.0% at ff_hot, and an ideal preamplifier and an
 ideal op-amp (10 GHz) +5.5%, with a = 3.4 ns, 2 ns of it the centroid of the 1-2-1 ns hit itself
 and the rest from what the ideal blocks leave (switch and device capacitance on the network's nodes,
-the comparators' load), not split further. The real preamplifier adds about 4.6 ns,
-because its loop gain near its 66 MHz crossover is set by gm·R1 against the pole-zero network;
-bringing its settling near 1 ns on 10 pF would need roughly 95 mS, some 5 mA in its input device
-against the channel's 3.8 mA. The row stays in ``signoff/pending`` with these figures.
+the comparators' load), not split further. The real preamplifier adds about 4.6 ns. Its loop
+gain near its 66 MHz crossover being set by gm·R1 against the pole-zero network would explain that,
+but this was not run on its own; a hand estimate puts a settling near 1 ns on 10 pF at roughly
+95 mS, some 5 mA in its input device against the channel's 3.8 mA. The row stays in ``signoff/pending`` with these figures.
