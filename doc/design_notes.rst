@@ -328,3 +328,13 @@ the comparators' load), not split further. The real preamplifier adds about 4.6 
 gain near its 66 MHz crossover being set by gm·R1 against the pole-zero network would explain that,
 but this was not run on its own; a hand estimate puts a settling near 1 ns on 10 pF at roughly
 95 mS, some 5 mA in its input device against the channel's 3.8 mA. The row stays in ``signoff/pending`` with these figures.
+
+Operating point of the model bench
+----------------------------------
+
+With the search load on SHOUT the model bench's shaper deck no longer found its operating point at
+ss_cold (full ``signoff run`` of febda91): gmin stepping fails in every deck of this channel, and
+source stepping gave up there. The same deck converged with 50 kohm, 1 Mohm or no resistor on the
+search capacitor's node, and with 200 kohm under a 1 or 10 Gohm shunt, so the failure follows the
+solver's path rather than the circuit. The deck now takes the loop bench's 1 Gohm shunt, and the model
+figures of the four corners are 1.07 to 2.54% (CI run of 924910b).
