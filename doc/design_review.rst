@@ -1,10 +1,10 @@
 Design review
 =============
 
-The channel's architecture was reviewed before any circuit was designed, by reading the
-specification, the plan and the locked limits and working concrete cases through by hand. A second
-reading of the plan added the last two rows. Each row gives the failing case, its severity, the fix
-and the run or test that covers it.
+The first table holds the failing cases of the channel's architecture that were found before any
+circuit was designed, from a reading of the specification, the plan and the locked limits and from
+concrete cases estimated with first-order equations. A second reading of the plan added its last two
+rows. Each row gives the failing case, its severity, the fix and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,9 @@ rows below give each failing case of that review with the fix and the run that c
      - serious
      - timediff, pileup and current run at the nominal codes from the operating point; the drawn
        core's parallel fingers are merged; the channel bench stops the clock after DONE; the trim
-       bench starts from the calibration state with a four-clock start-up wait.
+       bench starts from the calibration state with a four-clock start-up wait; the clock reaches
+       the controller's bridge without the input cells that set most of the trim bench's time
+       steps.
      - CI run time in the README
    * - The channel bench counted a hit with a wrong TIME_DIFF as handled.
      - serious

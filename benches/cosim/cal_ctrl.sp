@@ -1,11 +1,12 @@
 * calibration controller in Icarus, with cmos input and output cells around the bridges
 * the deck defines model cal_ctrl_model, the d_cosim of build/cal_ctrl_cosim.vvp, and includes benches/logic_cells.sp
+* The clock reaches its bridge without input cells: the bench's clock is an ideal 0.5 ns edge that an
+* input cell could only sharpen, and the cells' switching set about 45 time steps on every edge, 60%
+* of the trim bench's time (design notes, Simulation cost of the clock).
 .subckt cal_ctrl CLK RST_N CMP1 CMP2
 + C1_5 C1_4 C1_3 C1_2 C1_1 C1_0 C2_5 C2_4 C2_3 C2_2 C2_1 C2_0
 + CAL PARK FAST DONE CAL_ERR VDD VSS
 
-xin_clk CLK clk_b VDD VSS logic_inv
-xin_clk2 clk_b clk_a VDD VSS logic_inv
 xin_rst RST_N rst_b VDD VSS logic_inv
 xin_rst2 rst_b rst_a VDD VSS logic_inv
 xin_cmp1 CMP1 cmp1_b VDD VSS logic_inv
@@ -13,7 +14,7 @@ xin_cmp12 cmp1_b cmp1_a VDD VSS logic_inv
 xin_cmp2 CMP2 cmp2_b VDD VSS logic_inv
 xin_cmp22 cmp2_b cmp2_a VDD VSS logic_inv
 
-aadc [clk_a rst_a cmp1_a cmp2_a] [dclk drst dcmp1 dcmp2] to_logic
+aadc [CLK rst_a cmp1_a cmp2_a] [dclk drst dcmp1 dcmp2] to_logic
 * one threshold, because an unknown level between two would make 0-x-1 count as two clock edges
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
