@@ -115,14 +115,14 @@ Layout
 The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device generators)
 and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
 match and the core's own phase margin on the extracted netlist, 103.1 to 106.4 deg over the four
-corners (CI run of 924910b).
+corners (CI run of 8fa3e9f, as in the runs of 924910b and 3bb6e94).
 
 Results
 -------
 
-Figures from the clean-clone CI run of 924910b; the full ``signoff run signoff/nestrak.toml`` of
-febda91 gave the same figures, but no model figure at ss_cold, whose operating point 924910b mends
-in the model bench. The preamplifier core is the extracted layout with its parallel fingers merged; every
+Figures from the clean-clone CI run of 8fa3e9f, whose controller cell takes the clock without input
+cells (Run time below); every row outside the channel and trim benches has the figures of the CI
+runs of 924910b, 87eb867 and 3bb6e94 before it. The preamplifier core is the extracted layout with its parallel fingers merged; every
 other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
 six mismatch samples at each corner, the servo shift row six. Rows still open are in
 ``signoff/pending`` with their reasons.
@@ -168,16 +168,16 @@ six mismatch samples at each corner, the servo shift row six. Rows still open ar
      - 1.02 to 1.92
    * - baseline excursion during the search; drift after DONE
      - at most 0.1 mV each
-     - 0.318 (ss_cold), open; 0.082 (ff_hot)
-     - 0.021 to 0.318; 0.028 to 0.082
+     - 0.313 (ss_cold), open; 0.082 (ff_hot)
+     - 0.021 to 0.313; 0.028 to 0.082
    * - thresholds after trim, less their targets
      - -1 to 1 mV
-     - -0.61 (ss_hot sample 5)
-     - -0.61 to +0.52
+     - +0.70 (ss_cold sample 4)
+     - -0.52 to +0.70
    * - window margins down / up
      - at least 0 mV
-     - 20.3 (ff_hot) / 19.8 (ss_cold)
-     - 20.3 to 26.5 / 19.8 to 26.1
+     - 19.8 (ff_hot) / 22.5 (ss_hot)
+     - 19.8 to 23.3 / 22.5 to 27.2
    * - DC shift of SHOUT between the servo's modes
      - -0.1 to 0.1 mV
      - 0.035 (ff_hot)
@@ -226,8 +226,8 @@ Threshold trim
 Without trim, the thresholds sit where the ladder's nominal codes put them against the idle baseline
 and the comparators' offsets. Each trim run prints both (``untrimmed_th1_mv`` and ``error_th1_mv``,
 and their threshold-two twins, in its command log). Over the six seeds at each corner of the CI run
-of 924910b the untrimmed errors were -2.64 to +2.21 mV on threshold one and -3.96 to +3.55 mV on
-threshold two, and the trimmed errors -0.61 to +0.52 mV on both, each read from a baseline that moved less than
+of 8fa3e9f the untrimmed errors were -1.33 to +3.86 mV on threshold one and -0.86 to +4.04 mV on
+threshold two, and the trimmed errors -0.52 to +0.70 mV on both, each read from a baseline that moved less than
 0.1 mV over the read-out and with both states read 0.1 mV either side of the flip point.
 
 Peaking against R·C
@@ -236,7 +236,7 @@ Peaking against R·C
 The shaper's time constants are rppd and cap_cmim products, which move from 0.82 to 1.22 of their
 typical value over the corners. The pulse bench takes R·C from an rppd and a cap_cmim drawn as the
 low-pass's R2 and C1 and compares the 5 fC hit-to-peak time with its typical 19.79 ns scaled by it:
--5.6% at ss_cold and +8.9% at ff_hot (CI run of 924910b) miss the 5% band. About 8 ns of the 19.8 ns do not scale with R·C: the 1-2-1 ns hit's
+-5.6% at ss_cold and +8.9% at ff_hot (CI runs of 924910b and 8fa3e9f) miss the 5% band. About 8 ns of the 19.8 ns do not scale with R·C: the 1-2-1 ns hit's
 own 2 ns centroid, about 4.6 ns of the preamplifier's settling against the pole-zero network, and
 the op-amp and node capacitance. With an ideal preamplifier and an ideal op-amp in the same run the
 miss at ff_hot is still +5.5%. Three attempts on the shaper left it near +8.9% (design notes,
@@ -358,18 +358,24 @@ excursion at fast transistors with slow passives and the peaking misses under co
 Run time
 --------
 
-The clean-clone ``.ci/run`` of 87eb867 (empty HOME, CI=true, 8 cores) took 24 min 44 s of wall
-time and 176 CPU minutes (user and system time of the whole run). Minutes of each bench of the
+The clean-clone ``.ci/run`` of 8fa3e9f (empty HOME, CI=true, 8 cores) took 19 min 30 s of wall
+time and 132 CPU minutes (user and system time of the whole run). Minutes of each bench of the
 channel's configuration, from the file times of its run folders (8 runs at a time on 8 cores):
-trim 91.2 (24 runs), channel 39.7 (4), servo_shift 12.0 (24), noise 8.4, pulse 6.2, model 5.1,
-timediff 4.3, loop 4.2, pileup 2.9, flow 2.8 and current 0.2; the three faults took 207 s and
+trim 49.8 (24 runs), channel 28.6 (4), servo_shift 14.3 (24), noise 9.9, pulse 7.5, model 5.5,
+loop 5.3, timediff 4.8, flow 3.2, pileup 2.9 and current 0.2; the three faults took 239 s and
 ``signoff/csa.toml`` about 15 s.
 
-The clean-clone run of 924910b, an hour earlier with the same circuits and benches and the same
-figures, took 30 min 56 s and 223 CPU minutes (trim 117.8, channel 51.8), and that of 85a8d94 in
-the previous issue's last stop 153 (trim 77.0, channel 24.6). Each channel deck of the 924910b run
-took exactly the time points of the same deck run by ``signoff sim`` at 16:15 (24919 at tt), which
-took 6.7 minutes there, 13 in that CI run and 9.1 when run again at 18:35. Run side by side at tt at
-18:35, the trim and channel benches took 287 and 548 s on 924910b and 277 and 571 s with the shaper
-before its search load. The spread is this virtual machine's speed, not the circuit; the trim bench,
-half of the total, is where a cut has to come from to keep a margin under the budget of about 200.
+The clean-clone runs before it, with the same circuits and the clock's two input inverters in the
+controller cell, took 223 CPU minutes (924910b: trim 117.8, channel 51.8), 176 (87eb867: trim 91.2,
+channel 39.7) and 232 (3bb6e94: trim 118.6, channel 57.5), all with the same figures; that of
+85a8d94 in the previous issue's last stop took 153 (trim 77.0, channel 24.6). Each channel deck of
+the 924910b run took exactly the time points of the same deck run by ``signoff sim`` at 16:15 (24919
+at tt), which took 6.7 minutes there, 13 in that CI run and 9.1 when run again at 18:35, so this
+virtual machine's speed moves by up to about 1.5 times. The benches that did not change took 54
+minutes together in the 8fa3e9f run, against 46 in that of 87eb867 and 57 in that of 3bb6e94.
+
+The cut came from the time points of the trim deck at tt: 95 a clock period, about 45 on each edge,
+set by the clock's input inverters in front of the controller's bridge. The bridge now takes the
+clock's ideal edge directly; the channel deck at tt takes 13199 time points instead of 24919, and the
+trim deck at tt without mismatch 97 s instead of 246 s with the same read-out (design notes,
+Simulation cost of the clock).

@@ -21,9 +21,9 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from the clean-clone CI run of 924910b, which the CI run of 87eb867 repeats figure for figure
-(the full `signoff run signoff/nestrak.toml` of febda91 gave the same figures, but no model figure at
-ss_cold, whose operating point 924910b mends),
+Figures from the clean-clone CI run of 8fa3e9f, whose controller cell takes the clock without input
+cells (see CI run time); every row outside the channel and trim benches has the figures of the CI runs
+of 924910b, 87eb867 and 3bb6e94 before it,
 at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
 preamplifier core is its extracted layout; every other block is a schematic netlist. Worst is the
 worst corner's figure. Open rows are in `signoff/pending` with their reasons; doc/datasheet.rst has
@@ -43,10 +43,10 @@ the noise by block, the trim, the peaking against R·C and the crossings.
 | hit to ready | at most 200 ns | 168.6 (ss_cold) | 134.8 to 168.6 | met |
 | 2 fC hit ended by the time-out | 1 | 1 | every corner | met |
 | start-up | at most 2 us | 1.92 (ss_cold) | 1.02 to 1.92 | met |
-| baseline excursion during the search | at most 0.1 mV | 0.318 (ss_cold) | 0.021 to 0.318 | open at ss_cold after four attempts |
+| baseline excursion during the search | at most 0.1 mV | 0.313 (ss_cold) | 0.021 to 0.313 | open at ss_cold after four attempts |
 | baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.028 to 0.082 | met |
-| thresholds after trim, 6 seeds a corner | -1 to 1 mV | -0.61 (ss_hot sample 5) | -0.61 to +0.52 | met |
-| window margins down / up, 6 seeds a corner | at least 0 mV | 20.3 (ff_hot) / 19.8 (ss_cold) | 20.3 to 26.5 / 19.8 to 26.1 | met |
+| thresholds after trim, 6 seeds a corner | -1 to 1 mV | +0.70 (ss_cold sample 4) | -0.52 to +0.70 | met |
+| window margins down / up, 6 seeds a corner | at least 0 mV | 19.8 (ff_hot) / 22.5 (ss_hot) | 19.8 to 23.3 / 22.5 to 27.2 | met |
 | DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.035 (ff_hot) | 0.011 to 0.035 | met |
 | servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
 | calibration-state noise | at most 0.25 mV rms | 0.245 (ff_hot) | 0.194 to 0.245 | met |
@@ -65,14 +65,17 @@ contact, which shorts the switch's two control nets) were each caught.
 
 ## CI run time
 
-The clean-clone `.ci/run` of 87eb867 (empty HOME, CI=true, 8 cores) took 24 min 44 s of wall time
-and 176 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120
-minutes. Minutes of each bench, from the file times of its run folders: trim 91.2 (24 runs),
-channel 39.7 (4), servo_shift 12.0 (24), noise 8.4, pulse 6.2, model 5.1, timediff 4.3, loop 4.2,
-pileup 2.9, flow 2.8, current 0.2; the three faults took 207 s and `signoff/csa.toml` about 15 s.
-The same run of 924910b, an hour earlier on the same machine with the same figures, took 30 min 56 s
-and 223 CPU minutes: this virtual machine's speed moves by that much (datasheet, Run time). Both
-gave SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
+The clean-clone `.ci/run` of 8fa3e9f (empty HOME, CI=true, 8 cores) took 19 min 30 s of wall time
+and 132 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120
+minutes. Minutes of each bench, from the file times of its run folders: trim 49.8 (24 runs),
+channel 28.6 (4), servo_shift 14.3 (24), noise 9.9, pulse 7.5, model 5.5, loop 5.3, timediff 4.8,
+flow 3.2, pileup 2.9, current 0.2; the three faults took 239 s and `signoff/csa.toml` about 15 s.
+The runs of 924910b, 87eb867 and 3bb6e94 before it took 223, 176 and 232 CPU minutes, trim 91 to
+119 of them: two input inverters on the controller's clock set about 45 time steps on every clock
+edge, and the clock now reaches the controller's bridge without them (design notes, Simulation cost
+of the clock). The benches that did not change took 54 minutes together, against 46 in the run of
+87eb867 and 57 in that of 3bb6e94 (trim 118.6, channel 57.5 there), so the machine ran at about the
+speed of the slower of those runs. All four gave SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
 
 ## Sign-off
 
