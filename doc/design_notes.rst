@@ -283,16 +283,17 @@ nanosecond, whether the edge was a PWL corner or a smooth waveform. The channel 
 the clock after DONE, and the trim bench starts from the calibration-state operating point with a
 controller whose start-up wait is four clocks.
 
-Even so the trim bench took 91 to 118 of the 176 to 232 CPU minutes of a clean-clone CI run. The
+Even so the trim bench took 91 to 119 of the 176 to 232 CPU minutes of a clean-clone CI run. The
 time points of its tt deck showed the cause: 95 a clock period, about 45 on each edge, rising or
 falling, while a falling edge changes nothing in the controller. The clock passed through two
 input inverters before the controller's bridge, and the solver followed their switching with steps
 of 5 to 60 ps whatever the clock's own edge. The bridge now takes the clock's ideal 0.5 ns
 edge at its single threshold directly. A quiet period then takes 32 points, and the trim deck at tt
 without mismatch (the deck of 924910b) took 97 s instead of 246 s with the same flip points and
-SHOUT to 1 uV; the channel deck at tt took 13199 time points instead of 24919 with the same rows.
+SHOUT to 1 uV; the channel deck at tt took 13199 time points instead of 24919 with the same rows met.
 The trim bench's supply is ideal, and on the channel bench's 0.5 ohm and 1 nF supply the cells'
-few femtocoulombs an edge move VDD by microvolts, so they reached no analog node. The input cells
+few femtocoulombs an edge would move VDD by microvolts (an estimate from their gate sizes, not a run),
+so they reached no analog node of the trim bench and next to none of the channel bench's. The input cells
 of the reset and the comparators and the output cells stay. The mismatch samples of the trim bench
 changed with the four devices fewer, since the kit's mismatch draws follow the netlist's order.
 
