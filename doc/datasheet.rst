@@ -122,8 +122,8 @@ Results
 
 Figures from the clean-clone CI run of 8fa3e9f, whose controller cell takes the clock without input
 cells (Run time below); every row outside the channel and trim benches has the figures of the CI
-runs of 924910b, 87eb867 and 3bb6e94 before it. The preamplifier core is the extracted layout with its parallel fingers merged; every
-other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
+runs of 924910b, 87eb867 and 3bb6e94 before it. The preamplifier core is the extracted layout with
+its parallel fingers merged; every other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
 six mismatch samples at each corner, the servo shift row six. Rows still open are in
 ``signoff/pending`` with their reasons.
 

@@ -292,10 +292,11 @@ edge at its single threshold directly. A quiet period then takes 32 points, and 
 without mismatch (the deck of 924910b) took 97 s instead of 246 s with the same flip points and
 SHOUT to 1 uV; the channel deck at tt took 13199 time points instead of 24919 with the same rows met.
 The trim bench's supply is ideal, and on the channel bench's 0.5 ohm and 1 nF supply the cells'
-few femtocoulombs an edge would move VDD by microvolts (an estimate from their gate sizes, not a run),
-so they reached no analog node of the trim bench and next to none of the channel bench's. The input cells
-of the reset and the comparators and the output cells stay. The mismatch samples of the trim bench
-changed with the four devices fewer, since the kit's mismatch draws follow the netlist's order.
+few femtocoulombs an edge would move VDD by microvolts (an estimate from their gate sizes, not a
+run), so they reached no analog node of the trim bench and next to none of the channel bench's. The
+input cells of the reset and the comparators and the output cells stay. The mismatch samples of the
+trim bench changed with the four devices fewer, since the kit's mismatch draws follow the netlist's
+order.
 
 Hold margin of the controller
 -----------------------------
@@ -340,8 +341,9 @@ ideal op-amp (10 GHz) +5.5%, with a = 3.4 ns, 2 ns of it the centroid of the 1-2
 and the rest from what the ideal blocks leave (switch and device capacitance on the network's nodes,
 the comparators' load), not split further. The real preamplifier adds about 4.6 ns. Its loop
 gain near its 66 MHz crossover being set by gm·R1 against the pole-zero network would explain that,
-but this was not run on its own; a hand estimate puts a settling near 1 ns on 10 pF at roughly
-95 mS, some 5 mA in its input device against the channel's 3.8 mA. The row stays in ``signoff/pending`` with these figures.
+but this was not run on its own; a first-order estimate puts a settling near 1 ns on 10 pF at
+roughly 95 mS, some 5 mA in its input device against the channel's 3.8 mA. The row stays in
+``signoff/pending`` with these figures.
 
 Operating point of the model bench
 ----------------------------------
