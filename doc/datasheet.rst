@@ -112,8 +112,8 @@ Layout
 
 .. image:: csa_layout.png
 
-The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device generators)
-and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
+The preamplifier core, 5795 um2 (CI run of 8fa3e9f), drawn by ``make layout`` (Magic, from the
+kit's device generators) and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
 match and the core's own phase margin on the extracted netlist, 103.1 to 106.4 deg over the four
 corners (CI run of 8fa3e9f, as in the runs of 924910b and 3bb6e94).
 

@@ -61,7 +61,7 @@ the noise by block, the trim, the peaking against R·C and the crossings.
 The three planted faults of the channel (a doubled preamplifier feedback capacitor, a Miller
 capacitor with a slipped decimal, and a controller that drops FAST one clock after PARK) and the
 layout fault of the preamplifier core (the dummy's gate rail drawn on to the reset switch's gate
-contact, which shorts the switch's two control nets) were each caught.
+contact, which shorts the switch's two control nets) were each caught in the same run.
 
 ## CI run time
 
