@@ -3,8 +3,7 @@ nestrak calibration-state noise between SHOUT and each threshold
 
 .control
 set num_threads=1
-op
-let vdd_op = v(vdd)
+let vdd_op = @vsupply[dc]
 set vdd_level = $&vdd_op
 alter vmode dc = $vdd_level
 * each noise run makes a spectrum plot and a totals plot: noise1 and noise3 hold the spectra

@@ -11,7 +11,7 @@ from nestrak.channel import excursion
 from nestrak.noise import integrated_rms, sampled_noise
 from nestrak.spicedata import read_wrdata
 from nestrak.spicerun import ROOT, deck_text, run_ngspice
-from nestrak.waveform import MeasureError
+from nestrak.waveform import MeasureError, first_crossing
 
 CLOCK = 25e-9
 CLOCK_START = 25e-9
@@ -19,8 +19,10 @@ RESET_RELEASE = 40e-9
 NOISE_STEP = 10e-9
 # comparator input noise budget, added to the calibration-state figure because .noise between SHOUT and TH leaves it out
 COMPARATOR_NOISE = 0.1e-3
-# the quick-start controller raises DONE 103 clocks after reset release; clock and noise stop after it
+# the quick-start controller raises DONE 103 clocks after reset release; the clock stops after it
 STIMULUS_STOP = 2.75e-6
+# its last vote reads the comparators 56 clocks after reset release and PARK falls three clocks later
+NOISE_STOP = 1.6e-6
 READ_START = 3.0e-6
 READ_STEP = 80e-9
 READ_ITERATIONS = 7
@@ -46,15 +48,35 @@ def pwl(times, values):
     return f"pwl({points})"
 
 
-def clock_pwl(vdd, stop):
-    times, values = [0.0], [0.0]
-    edge = 0.5e-9
-    t = CLOCK_START
-    while t < stop:
-        times += [t, t + edge, t + CLOCK / 2, t + CLOCK / 2 + edge]
-        values += [0.0, vdd, vdd, 0.0]
-        t += CLOCK
-    return pwl(times, values)
+def clock_events(stop):
+    """d_source lines of the controller's clock, rising every CLOCK from CLOCK_START until stop."""
+    lines = ["0 0s"]
+    count = int(round((stop - CLOCK_START) / CLOCK))
+    for rise in CLOCK_START + CLOCK * np.arange(count):
+        lines += [f"{rise:.4e} 1s", f"{rise + CLOCK / 2:.4e} 0s"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_source(vdd):
+    """The clock as digital events through a bridge with 0.5 ns edges.
+
+    A PWL clock puts a breakpoint at both ends of every edge, and after each breakpoint ngspice
+    restarts at a tenth of its last step. The bridge's edge costs one breakpoint.
+    """
+    return "\n".join([
+        "aclock [clock_bits] clock_events",
+        '.model clock_events d_source(input_file="clock.txt")',
+        "aclock_out [clock_bits] [clk_src] clock_bridge",
+        f".model clock_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n)",
+    ])
+
+
+def search_end(time, park, level):
+    """Time at which PARK falls, which ends the search, checked to lie within the injected noise."""
+    end = first_crossing(time, park, level, "fall")
+    if end > NOISE_STOP:
+        raise MeasureError(f"PARK fell at {end * 1e6:.3f} us, after the noise stopped")
+    return end
 
 
 def noise_pwl(values):
@@ -71,7 +93,8 @@ def hold(lines, step):
 def readout_control():
     """Bisection of a static offset at each comparator input, then the found flip point held at +-CHECK_OFFSET."""
     end = READ_START + READ_ITERATIONS * READ_STEP + 2 * CHECK_STEP
-    lines = [".control", "set num_threads=1", f"stop when time > {READ_START}", f"tran 1n {end} 0 5n",
+    # with XSPICE devices ngspice drops trtol from 7 to 1 for the whole deck, which no figure here needs
+    lines = [".control", "set num_threads=1", "set xtrtol=7", f"stop when time > {READ_START}", f"tran 1n {end} 0 5n",
              "let half = v(vdd)[length(v(vdd))-1] / 2",
              "let done_level = v(done)[length(v(done))-1]",
              "let err_level = v(cal_err)[length(v(cal_err))-1]",
@@ -101,7 +124,7 @@ def readout_control():
         for name, node in ((f"th{k}", f"th{k}"), (f"bottom{k}", f"xdac{k}.l0"), (f"top{k}", f"xdac{k}.l63"),
                            (f"nominal{k}", f"xdac{k}.l{code}")):
             lines += [f"let {name} = v({node})[length(v({node}))-1]", f"echo \"{name} = $&{name}\""]
-    lines += ["wrdata trim_shout.dat v(shout)", ".endc"]
+    lines += ["wrdata trim_shout.dat v(shout) v(park)", ".endc"]
     return "\n".join(lines)
 
 
@@ -148,17 +171,21 @@ def main():
 
     # seeded noise with the spectrum of the calibration state, and the comparator's own as white noise
     run_ngspice(folder, "trim_noise.sp", preamble + deck_text("cal_noise.sp", vdd) + "\n.end\n")
+    # the draws span the clocked run, and only the search's part is injected
     rng = np.random.default_rng(seed)
     count = int(round(STIMULUS_STOP / NOISE_STEP))
+    injected = int(round(NOISE_STOP / NOISE_STEP))
     sources = []
     for k in (1, 2):
         frequency, density = unpack(folder / f"noise_cal_th{k}.dat")
-        values = sampled_noise(frequency, density, NOISE_STEP, count, rng) + rng.normal(0.0, COMPARATOR_NOISE, count)
+        drawn = sampled_noise(frequency, density, NOISE_STEP, count, rng) + rng.normal(0.0, COMPARATOR_NOISE, count)
+        values = drawn[:injected]
         print(f"# threshold {k}: calibration-state noise {integrated_rms(frequency, density, 1e3, 1e9) * 1e3:.4f} mV rms, "
               f"injected {np.sqrt(np.mean(values ** 2)) * 1e3:.4f} mV rms")
         sources.append(f"vnoise{k} shout sig{k}_n {noise_pwl(values)}")
+    (folder / "clock.txt").write_text(clock_events(STIMULUS_STOP))
     stimulus = "\n".join([
-        f"vclk clk_src 0 {clock_pwl(vdd, STIMULUS_STOP)}",
+        clock_source(vdd),
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})",
         *sources,
     ])
@@ -168,7 +195,8 @@ def main():
     if found.get("done_level", 0) < found.get("half", 1):
         raise MeasureError("DONE was not raised before the read-out")
     print(f"cal_err = {int(found['err_level'] > found['half'])}")
-    time, (shout,) = read_wrdata(folder / "trim_shout.dat", 1)
+    time, (shout, park) = read_wrdata(folder / "trim_shout.dat", 2)
+    print(f"# search ended at {search_end(time, park, found['half']) * 1e6:.3f} us")
     drift = excursion(time, shout, READ_START, time[-1], READ_STEP)
     print(f"# baseline moved {drift * 1e3:.4f} mV over the read-out")
     if drift > STATIONARY:

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from nestrak.bench_trim import threshold_report
+from nestrak.bench_trim import NOISE_STOP, clock_events, search_end, threshold_report
 from nestrak.waveform import MeasureError
 
 
@@ -49,3 +50,23 @@ def test_flip_point_read_on_both_sides():
             read_checks(dict(answered, **{name: value}))
     with pytest.raises(MeasureError):
         read_checks({key: value for key, value in answered.items() if key != "below1"})
+
+
+def test_clock_rises_once_a_period_until_the_stop():
+    lines = clock_events(100e-9).splitlines()
+    assert lines == ["0 0s", "2.5000e-08 1s", "3.7500e-08 0s", "5.0000e-08 1s", "6.2500e-08 0s",
+                     "7.5000e-08 1s", "8.7500e-08 0s"]
+
+
+def test_search_must_end_inside_the_noise():
+    time = np.linspace(0, 3e-6, 3001)
+    park = np.where(time < 1.5e-6, 1.2, 0.0)
+    assert search_end(time, park, 0.6) == pytest.approx(1.5e-6, abs=2e-9)
+    late = np.where(time < NOISE_STOP + 50e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        search_end(time, late, 0.6)
+    # PARK never falling, or a garbled time axis, fails too
+    with pytest.raises(MeasureError):
+        search_end(time, np.full_like(time, 1.2), 0.6)
+    with pytest.raises(MeasureError):
+        search_end(time[::-1], park, 0.6)
