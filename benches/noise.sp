@@ -1,14 +1,17 @@
 nestrak noise: channel in operation and in the calibration state, with its own bias, servo, divider and ladders
 .include $ROOT/benches/noise_env.sp
 
+* one 10 fC hit for the gain; the channel is still from the operating point on, so 100 ns of
+* baseline are enough before it
+ihit det 0 pwl(0 0 100n 0 101n 3.333u 103n 3.333u 104n 0)
+
 .control
 set num_threads=1
-op
-let vdd_op = v(vdd)
+let vdd_op = @vsupply[dc]
 set vdd_level = $&vdd_op
-let offset_mv = (v(shout) - v(vbl)) * 1e3
+tran 0.1n 500n
+let offset_mv = (v(shout)[0] - v(vbl)[0]) * 1e3
 echo "shout_minus_vbl_mv = $&offset_mv"
-tran 0.1n 1400n
 wrdata noise_pulse.dat v(shout)
 * each noise run makes a spectrum plot and a totals plot: noise1, noise3, noise5 hold the spectra,
 * noise2, noise4, noise6 each source's rms over the band (the summary, asked for by the last 1),

@@ -19,10 +19,10 @@ xmode_buf mode_src mode vdd 0 logic_buf
 xt1 0 hi vdd 0 logic_inv
 xt0 vdd lo vdd 0 logic_inv
 
-* detector: 10 pF tube through 50 ohm; one 10 fC hit for the gain
+* detector: 10 pF tube through 50 ohm, with the noise runs' input
 ctube det 0 10p
 rtube det in 50
-ihits det 0 dc 0 ac 1 pwl(0 0 1000n 0 1001n 3.333u 1003n 3.333u 1004n 0)
+ihits det 0 dc 0 ac 1
 
 xbias ibias_pin ib_csa ib_opamp ib_servo ib_cmp1 ib_cmp2 ib_oneshot vdd 0 bias
 rload_os vdd ib_oneshot 10k

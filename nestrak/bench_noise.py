@@ -30,7 +30,7 @@ def print_shares(title, found):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     run_log(run)
-    hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihits"))
+    hits = current_pulses(*pwl_points((run / "run.sp").read_text(), "ihit"))
     if len(hits) != 1:
         raise MeasureError("the noise deck must hold exactly one hit")
     time, (shout,) = read_wrdata(run / "noise_pulse.dat", 1)

@@ -1,3 +1,4 @@
+import bisect
 import re
 
 import numpy as np
@@ -107,11 +108,13 @@ def noise_sources(pairs):
     sources are summed instead: an entry is a device total when another entry extends its name by
     an underscore. The sources' powers must add up to the output total.
     """
-    names = {name for name, _ in pairs}
+    names = sorted({name for name, _ in pairs})
     total = pairs[0][1]
     leaves = []
     for name, rms in pairs[1:]:
-        if any(other != name and other.startswith(name + "_") for other in names):
+        # the names that extend this one sort right after name + "_"
+        index = bisect.bisect_left(names, name + "_")
+        if index < len(names) and names[index].startswith(name + "_"):
             continue
         leaves.append((name, rms * rms))
     power = sum(p for _, p in leaves)

@@ -57,3 +57,16 @@ def test_sources_must_add_up_to_the_total():
         block_shares(noise_totals(wrong))
     with pytest.raises(MeasureError):
         noise_totals("inoise_total = 1e-3\n")
+
+
+def test_device_total_found_when_a_longer_name_sorts_between():
+    # rload2 sorts between rload and rload_thermal, so a prefix search must look past it
+    text = """\
+onoise_total = 5.0000000000e-04
+onoise_total_rload = 9.9000000000e-04
+onoise_total_rload2 = 9.9000000000e-04
+onoise_total_rload2_thermal = 4.0000000000e-04
+onoise_total_rload_thermal = 3.0000000000e-04
+"""
+    names = [name for name, _ in noise_sources(noise_totals(text))]
+    assert names == ["onoise_total_rload2_thermal", "onoise_total_rload_thermal"]
