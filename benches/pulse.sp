@@ -17,14 +17,17 @@ rth2 th2_src th2 30k
 
 * detector: 10 pF tube, charge drawn out through 50 ohm
 * each hit is 1 ns up, 2 ns flat, 1 ns down, so Q = 3 ns times the current
+* The channel is still from the operating point on, so the first hit comes after 100 ns. The hits
+* stay 1 us apart, since each leaves a baseline shift of up to 0.5 mV that is still settling at
+* the next.
 ctube det 0 10p
 rtube det in 50
 ihits det 0 pwl(0 0
-+ 500n 0 501n 1.667u 503n 1.667u 504n 0
-+ 1500n 0 1501n 3.333u 1503n 3.333u 1504n 0
-+ 2500n 0 2501n 6.667u 2503n 6.667u 2504n 0
-+ 3500n 0 3501n 16.67u 3503n 16.67u 3504n 0
-+ 4500n 0 4501n 33.33u 4503n 33.33u 4504n 0)
++ 100n 0 101n 1.667u 103n 1.667u 104n 0
++ 1100n 0 1101n 3.333u 1103n 3.333u 1104n 0
++ 2100n 0 2101n 6.667u 2103n 6.667u 2104n 0
++ 3100n 0 3101n 16.67u 3103n 16.67u 3104n 0
++ 4100n 0 4101n 33.33u 4103n 33.33u 4104n 0)
 
 xbias ibias_pin ib_csa ib_opamp ib_servo ib_cmp1 ib_cmp2 ib_oneshot vdd 0 bias
 rload_os vdd ib_oneshot 10k
@@ -42,7 +45,8 @@ vrc rc_in 0 dc 0 ac 1
 xrc_r rc_in rc_out 0 rppd w=1u l=92u
 xrc_c rc_out 0 cap_cmim w=37.4u l=37.4u
 
-.tran 0.1n 5300n
+* the run ends with the post's 300 ns window after the last hit
+.tran 0.1n 4400n
 .control
 set num_threads=1
 save v(shout) v(csaout) v(rc_out)
