@@ -86,8 +86,7 @@ rload_d vdd ib_os_d 10k
 
 .control
 set num_threads=1
-op
-let vdd_op = v(vdd)
+let vdd_op = @vsupply[dc]
 set vdd_level = $&vdd_op
 alter vprobe_a acmag=1
 alter vprobe_b acmag=1
