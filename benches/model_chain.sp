@@ -32,8 +32,8 @@ ccmp2 cmp2 0 20f
 .tran 0.1n 900n
 .control
 set num_threads=1
-save v(shout) v(csaout)
+save v(shout) v(csaout) v(th1) v(th2) v(cmp1) v(cmp2)
 run
-wrdata model_chain.dat v(shout) v(csaout)
+wrdata model_chain.dat v(shout) v(csaout) v(th1) v(th2) v(cmp1) v(cmp2)
 .endc
 .end

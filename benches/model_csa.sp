@@ -32,6 +32,9 @@ ccmp2 cmp2 0 20f
 .tran 0.1n 1800n
 .control
 set num_threads=1
+op
+let input_gm = @n.xcsa.xcore.{input}.nsg13_lv_nmos[gm]
+echo "input_gm = $&input_gm"
 save v(csaout) v(in)
 run
 wrdata model_csa.dat v(csaout) v(in)

@@ -1,4 +1,4 @@
-nestrak model shaper: shaper transfer from CSAOUT to SHOUT with the preamplifier as source and comparator loads
+nestrak model shaper: shaper transfer from CSAOUT to SHOUT and the servo's current, with the preamplifier as source and comparator loads
 .include $ROOT/circuits/shaper.sp
 .include $ROOT/circuits/csa.sp
 
@@ -21,12 +21,14 @@ ihits det 0 dc 0 ac 1n
 * The servo output is a current, so a series inductor alone would not open the loop and its
 * current is shunted to ground as well.
 lbreak corro corri 1k
-cbreak corro 0 1
+vservo corro corrs 0
+cbreak corrs 0 1
+vfast fast 0 0
 
 xbias ibias_pin ib_csa ib_opamp ib_servo ib_cmp1 ib_cmp2 ib_oneshot vdd 0 bias
 rload_os vdd ib_oneshot 10k
 xcsa in in csaout csaref 0 0 ib_csa vdd 0 csa
-xshaper csaout csaref 0 0 vbl shout shout corro corri ib_opamp ib_servo vdd 0 shaper
+xshaper csaout csaref 0 fast vbl shout shout corro corri ib_opamp ib_servo vdd 0 shaper
 xvbl vrefl vrefh vbl 0 vbl
 xcmp1 shout th1 cmp1 ib_cmp1 vdd 0 comparator
 xcmp2 shout th2 cmp2 ib_cmp2 vdd 0 comparator
@@ -44,10 +46,21 @@ set num_threads=1
 op
 let baseline_mv = (v(shout) - v(vbl)) * 1e3
 echo "shout_minus_vbl_mv = $&baseline_mv"
-ac dec 40 10k 1G
+ac dec 40 1k 1G
 let transfer = v(shout) / v(csaout)
 let transfer_re = real(transfer)
 let transfer_im = imag(transfer)
 wrdata model_shaper.dat transfer_re transfer_im
+let servo = i(vservo) / (v(shout) - v(vbl))
+let servo_re = real(servo)
+let servo_im = imag(servo)
+wrdata model_servo_slow.dat servo_re servo_im
+alter vfast dc = {vdd}
+op
+ac dec 40 1k 1G
+let servo = i(vservo) / (v(shout) - v(vbl))
+let servo_re = real(servo)
+let servo_im = imag(servo)
+wrdata model_servo_fast.dat servo_re servo_im
 .endc
 .end

@@ -141,3 +141,17 @@ def block_shares(pairs, blocks=BLOCKS):
         block = blocks.get(".".join(path[:2])) or blocks.get(path[0], "other")
         shares[block] = shares.get(block, 0.0) + 100 * power / total
     return shares
+
+
+def cumulative_rms(frequency, density):
+    """RMS integrated from the first frequency up to each one."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("frequency and density must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("noise data holds a non-finite value")
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("frequency must rise and density must not be negative")
+    power = integrate.cumulative_trapezoid(density ** 2, frequency, initial=0.0)
+    return np.sqrt(power)

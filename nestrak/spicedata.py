@@ -1,16 +1,20 @@
+import re
+
 import numpy as np
 
 from .waveform import MeasureError
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, rows=2):
     """Columns of an ngspice wrdata file, which repeats the x vector before every y."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+    if data.shape[1] != 2 * columns:
         raise MeasureError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
+    if data.shape[0] < rows:
+        raise MeasureError(f"{path} has {data.shape[0]} rows, expected at least {rows}")
     x = data[:, 0]
     for k in range(1, columns):
         if not np.array_equal(data[:, 2 * k], x):
@@ -38,3 +42,17 @@ def run_log(run):
         raise MeasureError(f"cannot read the run's log: {error}") from error
     check_operating_point(log)
     return log
+
+
+def echoed(text, name):
+    """The number that a deck printed as `name = number`, exactly once."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {found[0]}") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value

@@ -123,3 +123,28 @@ def tracking_error_pct(value, factor, typical):
     if factor <= 0 or typical <= 0 or value <= 0:
         raise MeasureError("tracking error needs positive inputs")
     return float(100 * (value / (typical * factor) - 1))
+
+
+def line_through_origin(charge, peak, low, high):
+    """Slope of the least-squares line through the origin over low to high, and each peak's
+    deviation from it in % of the peak at the highest charge."""
+    charge = np.asarray(charge, dtype=float)
+    peak = np.asarray(peak, dtype=float)
+    if charge.ndim != 1 or charge.shape != peak.shape or not (np.all(np.isfinite(charge)) and np.all(np.isfinite(peak))):
+        raise MeasureError("charges and peaks must be finite, one each")
+    span = (charge >= low) & (charge <= high)
+    if np.count_nonzero(span) < 3:
+        raise MeasureError(f"need three or more charges from {low} to {high}")
+    top = charge == np.max(charge[span])
+    if np.any(peak <= 0):
+        raise MeasureError("every peak must lie below the baseline")
+    slope = float(np.sum(charge[span] * peak[span]) / np.sum(charge[span] ** 2))
+    return slope, 100 * (peak - slope * charge) / float(peak[top][0])
+
+
+def interval(time, first, second, level, after):
+    """From the first trace's rise through level to the second's, each the first rise after `after`."""
+    width = first_crossing(time, second, level, "rise", after) - first_crossing(time, first, level, "rise", after)
+    if width < 0:
+        raise MeasureError("the second trace rose before the first")
+    return width
