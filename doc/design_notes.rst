@@ -136,8 +136,19 @@ Model of the preamplifier step
 
 A first-order preamplifier in the model put the 20 fC peak 12% above the transistors at tt, because
 the shaper's input (about 650 ohm in series with 4 pF) loads CSAOUT and only half the step arrives
-within 1 ns. The model carries one pole-zero pair for that settling, fitted from the preamplifier
-bench, and agrees within 1% at tt.
+within 1 ns. A fitted pole-zero pair for that settling, driving the shaper's network from an ideal
+source, still left the peak 1.9% high at tt once the network used its measured R and C (a trial model
+on the waveforms of ``signoff sim signoff/nestrak.toml model --corner tt`` at 4e79c7d). CSAOUT
+settles over a spread of time constants (its slope falls to between 0.76 and 0.88 of itself every
+0.5 ns from 4 to 10 ns after the hit), which two exponentials do not follow, and the error of up to
+1.5% of the step between 2 and 10 ns reached the peak. The model's preamplifier is now a
+transconductor with the input transistor's gm and an output node of its own, loaded by the model's
+network as CSAOUT is by the shaper, and only its output resistance and its input and output
+capacitances are fitted. The fitted input capacitance comes out at 7.7 to 8.8 pF, far above the
+input transistor's gate. A pole at the folded cascode's fold node in its place fitted worse (0.6%
+rms of the step against 0.02%), and the cause was not found further. A one-pole op-amp left up to 7% of the shaper's transfer above 100 MHz, and a second pole (300 to
+360 MHz) brings the fit to 0.1 to 0.9% rms. The 20 fC peak then agrees within 0.47% at tt and
+1.62% at ss_cold (``make record-linearity`` at c451052).
 
 Threshold read-out sign
 -----------------------

@@ -72,7 +72,7 @@ def read_card(path):
     return card
 
 
-def model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors=("shout",)):
+def model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors=("shout",), max_step=None):
     points = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(hit_time, hit_current))
     return "\n".join([
         "nestrak model: Verilog-A channel",
@@ -85,7 +85,7 @@ def model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors
         f"ihits det 0 pwl({points})",
         "nchannel in csaout shout cmp1 cmp2 th1 th2 vbl vdd 0 0 channel",
         card,
-        f".tran 0.1n {stop!r}",
+        f".tran 0.1n {stop!r}" + (f" 0 {max_step!r}" if max_step else ""),
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
@@ -98,11 +98,11 @@ def model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors
 
 
 def run_model(folder, osdi, card, hit_time, hit_current, vdd, thresholds=THRESHOLDS, stop=None,
-              vectors=("shout",)):
+              vectors=("shout",), max_step=None):
     """Waveforms of the model for one pwl hit list, in a folder of their own."""
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop or float(hit_time[-1]) + 400e-9
-    text = model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors)
+    text = model_deck(osdi, card, hit_time, hit_current, vdd, thresholds, stop, vectors, max_step)
     run_ngspice(folder, "model_run.sp", text)
     return read_wrdata(folder / "model_run.dat", len(vectors))
 

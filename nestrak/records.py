@@ -23,6 +23,9 @@ HIT_START = 500e-9
 CHARGES = np.arange(1, 101)
 LINE_SPAN = (5, 100)
 TIMEDIFF_CHARGES = (5, 10, 20, 50, 100)
+# At 100 fC the model's comparators flip within about 10 ps, and the default step left a sawtooth of
+# up to 8 ps on TIME_DIFF over 1 fC steps, so the sweep holds the step to 10 ps.
+MAX_STEP = 10e-12
 DECADES = 10.0 ** np.arange(3, 10)
 
 
@@ -74,7 +77,8 @@ def sweep_corner(corner, vdd, osdi, model_out, transistor_out):
         hit_time, hit_current = hit(charge)
         folder = RECORDS / "linearity" / corner
         time, (shout, cmp1, cmp2) = run_model(folder, osdi, card, hit_time, hit_current, vdd, thresholds,
-                                              stop=HIT_START + 400e-9, vectors=("shout", "cmp1", "cmp2"))
+                                              stop=HIT_START + 400e-9, vectors=("shout", "cmp1", "cmp2"),
+                                              max_step=MAX_STEP)
         peaks.append(single_peak(time, shout, [(HIT_START, charge * 1e-15)])[1])
         widths.append(interval(time, cmp1, cmp2, vdd / 2, HIT_START) if charge >= LINE_SPAN[0] else np.nan)
     return {"figures": figures, "peaks": np.array(peaks), "widths": np.array(widths), "transistor": transistor}
