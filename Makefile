@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout extracted layout-png test signoff channel crossings clean
+.PHONY: all rtl layout extracted layout-png test signoff channel crossings record-calibration clean
 
 all: rtl
 
@@ -54,6 +54,10 @@ crossings: $(CROSSING_RUNS)
 $(BUILD)/crossings/%.log: rtl extracted
 	mkdir -p $(BUILD)/crossings
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1 || true
+
+# calibration statistics on the channel model over many seeds, outside CI
+record-calibration: rtl
+	$(PYTHON) -m nestrak.record_calibration
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,12 @@
+import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from nestrak.bench_calibration import check
+from nestrak.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {"cal_ctrl_tb": "failures", "cal_ctrl_reset_tb": "unknown_outputs"}
@@ -25,10 +29,14 @@ def main():
         for bench, figure in BENCHES.items():
             run(bench, figure, Path(folder))
 
+        # the model's run stays in the bench's folder, where there is one, for its logs
+        model_folder = Path(os.environ.get("SIGNOFF_DIR") or folder) / "cal_model"
+        print(f"model_failures = {check(model_folder)}", flush=True)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError, subprocess.SubprocessError) as error:
+    except (RuntimeError, OSError, subprocess.SubprocessError, MeasureError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)
