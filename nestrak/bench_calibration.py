@@ -87,7 +87,7 @@ def offsets(case):
 def read_out(slot):
     """Ladders and baseline at the end of a calibration, as differences because echo keeps six digits."""
     last = "[length(time) - 1]"
-    return [f"let time_read = time{last}",
+    return [f"let time_read = time{last} - {(slot + 1) * SLOT:.6e}",
             f"let ladder1 = v(th1_dac){last} - v(shout){last}",
             f"let ladder2 = v(th2_dac){last} - v(shout){last}",
             f"let baseline = v(shout){last} - @vrefl[dc]",
@@ -144,10 +144,10 @@ def parse_reads(output, count):
         values = [tuple(float(value) for value in read[1:]) for read in reads]
     except ValueError as error:
         raise MeasureError(f"unreadable read-out: {error}") from error
-    for slot, (time, *_) in enumerate(values):
-        if not (slot + 1) * SLOT < time < (slot + 1) * SLOT + RESET_FALL:
-            raise MeasureError(f"calibration {slot} read at {time} s")
-    return low, high, values
+    for slot, (late, *_) in enumerate(values):
+        if not 0 < late < RESET_FALL:
+            raise MeasureError(f"calibration {slot} read {late} s after its end")
+    return low, high, [((slot + 1) * SLOT + late, *rest) for slot, (late, *rest) in enumerate(values)]
 
 
 def judge(case, slot, references, read, events):

@@ -132,7 +132,13 @@ def main():
     jobs = [(noise, SEEDS[start:start + CHUNK]) for noise in NOISE_LEVELS for start in range(0, len(SEEDS), CHUNK)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        chunks = list(pool.map(lambda job: run_chunk(*job), jobs))
+        futures = [pool.submit(run_chunk, *job) for job in jobs]
+        try:
+            chunks = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 

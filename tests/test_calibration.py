@@ -172,14 +172,16 @@ def test_judge_offsets_and_flags():
 
 
 def test_parse_reads():
-    output = "read 0 4.6021E-06 -0.005 -0.015 0.039\nreferences 0.76 0.824\n"
-    references, reads = parse_reads(output, 1)[:2], parse_reads(output, 1)[2]
-    assert references == (0.76, 0.824)
-    assert reads == [(4.6021e-6, -0.005, -0.015, 0.039)]
-    for broken in (output.replace("read 0", "read 1"), output.replace("-0.015", "nan-"),
-                   output.replace("4.6021E-06", "4.7021E-06"), "references 0.76 0.824\n"):
+    output = "read 0 2.1E-09 -0.005 -0.015 0.039\nread 1 3E-09 -0.004 -0.016 0.038\nreferences 0.76 0.824\n"
+    low, high, reads = parse_reads(output, 2)
+    assert (low, high) == (0.76, 0.824)
+    assert reads[0] == (pytest.approx(SLOT + 2.1e-9), -0.005, -0.015, 0.039)
+    assert reads[1] == (pytest.approx(2 * SLOT + 3e-9), -0.004, -0.016, 0.038)
+    for broken in (output.replace("read 1", "read 2"), output.replace("-0.015", "nan-"),
+                   output.replace("3E-09", "6E-09"), output.replace("2.1E-09", "-1E-10"),
+                   output.replace("references 0.76 0.824\n", "")):
         with pytest.raises(MeasureError):
-            parse_reads(broken, 1)
+            parse_reads(broken, 2)
 
 
 def test_noise_held_at_each_rising_edge():

@@ -100,6 +100,7 @@ Python 3 with numpy, scipy and pytest.
 | `make layout-png` | renders `doc/csa_layout.png` from that GDS |
 | `make test` | runs the pytest cases of the measurement code |
 | `make crossings` | runs each block's shortest bench at the three crossings of the specification's ranges, outside CI; logs in `build/crossings` |
+| `make record-calibration` | runs the controller against the channel model over 1000 seeds of comparator offset at two levels of vote noise, outside CI, and writes `doc/records/calibration.rst` and `build/records/calibration.csv` |
 | `make signoff` | runs `signoff run signoff/nestrak.toml` |
 | `.ci/run` | what CI runs: installs the Python packages, builds, tests and signs off every configuration |
 
@@ -116,5 +117,5 @@ Python 3 with numpy, scipy and pytest.
 | `model/` | `nestrak.va`, the Verilog-A model of the channel |
 | `flow/` | the controller's OpenROAD flow configuration and timing script |
 | `crossings/` | the configuration of the crossings run |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes and, in `doc/records/`, the records made outside CI |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs they use, written by `tests/make_cases.py` |
