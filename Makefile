@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout extracted layout-png test signoff channel crossings record-linearity record-noise clean
+.PHONY: all rtl layout extracted layout-png test signoff channel crossings record-linearity record-noise record-calibration clean
 
 all: rtl
 
@@ -61,6 +61,10 @@ record-linearity: extracted
 
 record-noise: extracted
 	$(PYTHON) -m nestrak.records noise
+
+# calibration statistics on the channel model over many seeds, outside CI
+record-calibration: rtl
+	$(PYTHON) -m nestrak.record_calibration
 
 clean:
 	rm -rf $(BUILD)
