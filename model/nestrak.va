@@ -30,6 +30,7 @@ module nestrak(IN, CSAOUT, SHOUT, CMP1, CMP2, TH1, TH2, VBL, VDD, VSS, FAST);
     // servo
     parameter real tslow = 10e-6 from (0:inf);              // loop time constant with FAST low, measured
     parameter real tfast = 0.2e-6 from (0:inf);             // loop time constant with FAST high, measured
+    parameter real shoffset = 0.0;                          // servo input offset, SHOUT's idle level above VBL
 
     // comparators
     parameter real offset1 = 0.0;                           // flip point of comparator one above TH1
@@ -69,13 +70,14 @@ module nestrak(IN, CSAOUT, SHOUT, CMP1, CMP2, TH1, TH2, VBL, VDD, VSS, FAST);
         // op-amp with two poles
         I(gain) <+ gnode * (ddt(V(gain)) / (`M_TWO_PI * gbw) + V(gain) / a0 - V(VBL, inm));
         I(second) <+ gnode * (ddt(V(second)) / (`M_TWO_PI * fp2) + V(second) - V(gain));
-        V(amp, VSS) <+ V(VBL, VSS) + V(second);
+        // output through rout, because an ideal output source stopped co-simulated runs on their time step
+        I(amp, VSS) <+ (V(amp, VSS) - V(VBL, VSS) - V(second)) / rout;
         I(SHOUT, amp) <+ V(SHOUT, amp) / rout;
 
         // servo, an integrator of SHOUT against VBL whose current enters the summing node
         fastness = 0.5 * (1 + tanh((V(FAST, VSS) - 0.5 * supply) / vlogic));
         rate = fastness / tfast + (1 - fastness) / tslow;
-        I(servo) <+ gnode * tslow * (ddt(V(servo)) - rate * V(SHOUT, VBL));
+        I(servo) <+ gnode * tslow * (ddt(V(servo)) - rate * (V(SHOUT, VBL) - shoffset));
         I(VSS, sum) <+ V(servo) / r2;
 
         // comparators fire while SHOUT is below their flip points
