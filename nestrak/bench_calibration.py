@@ -126,10 +126,6 @@ def simulate(folder, cases):
     deck = "\n".join(["* nestrak calibration on the model", deck_text("cal_model.sp", VDD), stimulus,
                       control(cases, osdi.name), ".end", ""])
     output = run_ngspice(folder, "cal_model_run.sp", deck, timeout=7200)
-    # a control-block error such as an unknown model parameter goes to stderr and leaves the run going
-    log = (folder / "cal_model_run.sp.log").read_text(errors="replace")
-    if re.search(r"^error", log, re.M | re.I):
-        raise MeasureError("ngspice reported an error, see cal_model_run.sp.log")
     try:
         events = read_vcd((folder / EVENTS).read_text())
     except OSError as error:

@@ -27,7 +27,9 @@ def run_ngspice(folder, name, text, timeout=3600):
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     (folder / (name + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small", result.stdout, re.M):
+    # ngspice writes some errors, such as an unknown model parameter, to stderr and runs on
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|timestep too small",
+                                           result.stdout + result.stderr, re.M | re.I):
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     check_operating_point(result.stdout + result.stderr)
     return result.stdout
