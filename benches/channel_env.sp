@@ -18,8 +18,20 @@ rrefl refl_src vrefl 50
 rrefh refh_src vrefh 50
 ibias 0 ibias_pin pwl(0 0 200n 10u)
 
-* 40 MHz clock and reset through 50 ohm; the clock stops after DONE, near 4.8 us
-vclk clk_src 0 pulse(0 {vdd} 250n 0.5n 0.5n 12n 25n 186)
+* 40 MHz clock and reset through 50 ohm; 186 periods from 250 ns, so the clock stops after DONE
+* The clock is built from digital events because each edge of a pulse source sets two breakpoints,
+* and after every breakpoint ngspice restarts at a small step.
+vclk_cntl clk_cntl 0 1
+aclk_osc clk_cntl clk_osc clock_osc
+.model clock_osc d_osc(cntl_array=[0 1] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p)
+vclk_en clk_en 0 pwl(0 0 245n 0 245.1n 1 4890n 1 4890.1n 0)
+aclk_en [clk_en] [clk_gate] clock_gate_in
+.model clock_gate_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+aclk_and [clk_osc clk_gate] clk_bits clock_and
+.model clock_and d_and(rise_delay=1p fall_delay=1p)
+aclk_out [clk_bits] [clk_src] clock_out
+.model clock_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 300n 0 300.5n {vdd})
 rrst rst_src rst_n 50
