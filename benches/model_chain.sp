@@ -29,7 +29,7 @@ cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f
 
-.tran 0.1n 900n
+.tran 0.1n 900n 0 0.5n
 .control
 set num_threads=1
 save v(shout) v(csaout) v(th1) v(th2) v(cmp1) v(cmp2)

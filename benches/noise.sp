@@ -9,7 +9,7 @@ ihit det 0 pwl(0 0 100n 0 101n 3.333u 103n 3.333u 104n 0)
 set num_threads=1
 let vdd_op = @vsupply[dc]
 set vdd_level = $&vdd_op
-tran 0.1n 500n
+tran 0.1n 500n 0 0.5n
 let offset_mv = (v(shout)[0] - v(vbl)[0]) * 1e3
 echo "shout_minus_vbl_mv = $&offset_mv"
 wrdata noise_pulse.dat v(shout)

@@ -46,7 +46,7 @@ xrc_r rc_in rc_out 0 rppd w=1u l=92u
 xrc_c rc_out 0 cap_cmim w=37.4u l=37.4u
 
 * the run ends with the post's 300 ns window after the last hit
-.tran 0.1n 4400n
+.tran 0.1n 4400n 0 0.5n
 .control
 set num_threads=1
 save v(shout) v(csaout) v(rc_out)

@@ -1,6 +1,6 @@
 nestrak trim: calibration-state channel with seeded noise, then a static read of both thresholds
 * the operating point is the settled calibration state; nestrak.bench_trim adds the clock, the reset,
-* the noise sources vnoise1 and vnoise2 and the read-out
+* the noise sources bnoise1 and bnoise2 and the read-out
 .include $ROOT/circuits/shaper.sp
 .include $ROOT/circuits/csa.sp
 .include $ROOT/benches/logic_cells.sp

@@ -43,11 +43,6 @@ def figures(output):
     return found
 
 
-def pwl(times, values):
-    points = " ".join(f"{t:.4e} {v:.6e}" for t, v in zip(times, values))
-    return f"pwl({points})"
-
-
 def clock_events(stop):
     """d_source lines of the controller's clock, rising every CLOCK from CLOCK_START until stop."""
     lines = ["0 0s"]
@@ -79,11 +74,18 @@ def search_end(time, park, level):
     return end
 
 
-def noise_pwl(values):
-    """Noise samples NOISE_STEP apart, starting from zero at the operating point and ending at zero."""
-    times = np.arange(values.size + 1) * NOISE_STEP
-    values = np.concatenate([[0.0], values[1:], [0.0]])
-    return pwl(times, values)
+def noise_source(name, plus, minus, values):
+    """Noise samples NOISE_STEP apart, from zero at the operating point back to zero, as a B-source.
+
+    A pwl voltage source puts a breakpoint at every sample, and after each breakpoint ngspice
+    restarts at a tenth of the interval; the same piecewise-linear waveform as a function of time in
+    a B-source sets none, and the time step follows the circuit. The waveform holds zero after its
+    last sample, since a B-source's pwl extends its last segment.
+    """
+    times = np.arange(values.size + 2) * NOISE_STEP
+    values = np.concatenate([[0.0], values[1:], [0.0, 0.0]])
+    points = ",".join(f"{t:.4e},{v:.6e}" for t, v in zip(times, values))
+    return f"{name} {plus} {minus} v=pwl(time,{points})"
 
 
 def hold(lines, step):
@@ -182,7 +184,7 @@ def main():
         values = drawn[:injected]
         print(f"# threshold {k}: calibration-state noise {integrated_rms(frequency, density, 1e3, 1e9) * 1e3:.4f} mV rms, "
               f"injected {np.sqrt(np.mean(values ** 2)) * 1e3:.4f} mV rms")
-        sources.append(f"vnoise{k} shout sig{k}_n {noise_pwl(values)}")
+        sources.append(noise_source(f"bnoise{k}", "shout", f"sig{k}_n", values))
     (folder / "clock.txt").write_text(clock_events(STIMULUS_STOP))
     stimulus = "\n".join([
         clock_source(vdd),
