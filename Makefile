@@ -2,9 +2,14 @@ PYTHON ?= python3
 BUILD := build
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout extracted layout-png test signoff channel crossings record-linearity record-noise record-calibration clean
+.PHONY: all packages rtl layout extracted layout-png test signoff channel crossings record-linearity record-noise record-calibration plots clean
 
 all: rtl
+
+# the Python packages the measurement code imports; matplotlib only for the plots
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+packages:
+	$(PIP) numpy scipy pytest
 
 rtl: $(BUILD)/cal_ctrl_cosim.vvp $(BUILD)/cal_ctrl_cosim_quick.vvp
 
@@ -34,10 +39,10 @@ $(BUILD)/extracted/csa_core_merged.spice: $(BUILD)/layout/csa_core.gds layout/me
 layout-png: layout
 	klayout -zz -r layout/csa_layout_png.py -rd gds=$(BUILD)/layout/csa_core.gds -rd png=doc/csa_layout.png
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-channel: rtl extracted
+channel: packages rtl extracted
 	signoff sim signoff/nestrak.toml channel --corner tt
 
 signoff: rtl extracted
@@ -45,7 +50,7 @@ signoff: rtl extracted
 
 # each block's shortest bench, and the whole channel, at the crossings of the specification's ranges
 CROSSINGS := slow_cold_fast_passives fast_hot_low_supply fast_slow_passives
-CROSSING_BENCHES := loop pulse noise servo_shift timediff pileup trim channel
+CROSSING_BENCHES := loop pulse noise servo_shift timediff pileup overrange trim channel
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_RUNS)
@@ -56,15 +61,20 @@ $(BUILD)/crossings/%.log: rtl extracted
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out $(BUILD)/crossings/$* > $@ 2>&1 || true
 
 # records too long for CI, written to doc/records with the command and commit that made them
-record-linearity: extracted
+record-linearity: packages rtl extracted
 	$(PYTHON) -m nestrak.records linearity
 
-record-noise: extracted
+record-noise: packages extracted
 	$(PYTHON) -m nestrak.records noise
 
 # calibration statistics on the channel model over many seeds, outside CI
-record-calibration: rtl
+record-calibration: packages rtl
 	$(PYTHON) -m nestrak.record_calibration
+
+# the datasheet's curves, from the records and from pulse and channel runs at tt
+plots: packages rtl extracted layout-png
+	$(PIP) matplotlib
+	$(PYTHON) -m nestrak.plots
 
 clean:
 	rm -rf $(BUILD)

@@ -1,20 +1,15 @@
 nestrak datasheet
 =================
 
-nestrak is one fast-tracking readout channel for a 10 pF drift tube. A hit draws electron charge out
-of IN. The preamplifier output rises by Q/Cf, the inverting pole-zero shaper turns that into a
-negative pulse below its baseline, and each comparator fires when the shaper output falls below its
-threshold. TIME_DIFF rises when comparator one fires, which marks the arrival time, and falls when
-comparator two fires, so its width falls as the charge rises. Once comparator two has fired, the
-one-shot closes the preamplifier's reset for T_R and then ignores both comparators for a hold-off
-T_H, so secondary pulses never reach TIME_DIFF. It re-arms only once both comparators have
-released. If comparator two has not fired 35 ns after comparator one, TIME_DIFF ends and the same
-reset starts.
-
-At power-up the calibration controller finds, with the shaper idle and its input parked on a quiet
-copy of the preamplifier's output level, the lowest ladder code at which each comparator reads fired.
-It searches both codes side by side, six bits each, with three votes per bit, loads the flip code
-less 5 into ladder one and less 15 into ladder two, and then raises DONE.
+nestrak is one fast-tracking readout channel for a 10 pF drift tube, on IHP SG13G2 at 1.14 to
+1.26 V and -40 to 85 C. A hit draws electron charge out of IN. The preamplifier output rises by
+Q/Cf, the inverting pole-zero shaper turns that into a negative pulse below its baseline, and each
+comparator fires when the shaper output falls below its threshold, 5 and 15 mV below the idle
+baseline after calibration. TIME_DIFF rises when comparator one fires, which marks the arrival
+time, and falls when comparator two fires, so its width falls as the charge rises. The reset of
+the preamplifier that follows keeps secondary pulses away from TIME_DIFF, and the channel is ready
+for the next hit within 200 ns. Both thresholds are trimmed at power-up by a calibration controller
+against the idle baseline, which cancels the comparators' offsets.
 
 Ports
 -----
@@ -59,6 +54,61 @@ Ports
      - CMOS
      - calibration finished; a flip code above 63 or below 15
 
+Operation
+---------
+
+A hit starts on comparator one's rising edge, and only when the one-shot is armed, which needs
+both comparators and busy to have been low since the last hit or since CAL fell. Comparator one
+then sets busy, and busy raises TIME_DIFF about 0.4 to 0.75 ns later. TIME_DIFF falls when
+comparator two has been fired, with busy, for about 0.7 ns, so its width is the difference of the
+two crossings plus that delay and never shorter than about 1 ns: a hit that fires both comparators
+together, far above the range, still gives one whole pulse. If comparator two has not fired 25 ns
+after TIME_DIFF rose, the time-out ends it instead.
+
+When TIME_DIFF ends, RESET closes the preamplifier's feedback through R_r for T_R (about 90 ns),
+and a hold-off T_H (at least 50 ns) follows its release. Busy, and with it the whole sequence, ends
+when the hold-off is over and both comparators have released; secondary pulses during the reset or
+the hold-off never reach TIME_DIFF, and comparator one must then rise again to start the next hit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - hit to ready, 5 to 100 fC (row, at most 200 ns)
+     - 151.0
+     - 170.3
+     - 169.4
+     - 136.5
+   * - 2 fC hit, ended by the time-out, to ready (row, at most 200 ns)
+     - 174.9
+     - 196.7
+     - 195.5
+     - 158.3
+   * - 1 pC hit to ready (figure)
+     - 141.5
+     - 478.7
+     - 152.2
+     - 123.4
+
+Power-up and calibration
+------------------------
+
+RST_N low holds the controller in reset with CAL, PARK and FAST high: the preamplifier is held in
+reset, the shaper's input is parked on a quiet copy of the preamplifier's output level, the servo
+runs fast, the one-shot is blocked, and both ladders sit half a step up. After RST_N rises and an
+80-clock start-up wait, the controller searches both flip codes side by side, six bits each, with
+three votes a bit; the flip code is the lowest code at which the idle comparator reads fired. It
+loads the flip code less 5 into ladder one and less 15 into ladder two, lowers PARK, waits 41
+clocks with the servo still fast, then lowers FAST and CAL and raises DONE. A search that ends at
+code 63 unfired, or a flip code below 15, raises CAL_ERR, and a code that would fall below zero
+clamps at zero. The clock may stop once DONE is high.
+
+.. image:: plot_powerup.png
+
 Blocks
 ------
 
@@ -97,7 +147,8 @@ Blocks
        when CAL falls, and a PMOS binary tree into 0.49 pF.
    * - oneshot
      - ``circuits/oneshot.sp``
-     - Static CMOS latches with current-starved ramps on cap_cmim for the time-out, T_R and T_H.
+     - Static CMOS latches and current-starved ramps on cap_cmim for the 25 ns time-out, T_R and
+       T_H, whose sources are steered to ground while their ramps are held.
    * - bias, vbl
      - ``circuits/bias.sp``, ``circuits/vbl.sp``
      - 10 uA NMOS mirror outputs, and an rppd divider at VREFL + 39 mV with a 90 ns filter.
@@ -112,123 +163,45 @@ Layout
 
 .. image:: csa_layout.png
 
-The preamplifier core, 5795 um2 (CI run of 8fa3e9f), drawn by ``make layout`` (Magic, from the
-kit's device generators) and rendered by ``make layout-png``. ``signoff run signoff/csa.toml`` gives zero DRC errors, an LVS
-match and the core's own phase margin on the extracted netlist, 103.1 to 106.4 deg over the four
-corners (CI run of 8fa3e9f, as in the runs of 924910b and 3bb6e94).
+The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device
+generators) and rendered by ``make layout-png``. In the CI run of LANDING ``signoff run
+signoff/csa.toml`` gives zero DRC errors, an LVS match and the core's own phase margin on the
+extracted netlist, 103.06 to 106.45 deg over the four corners.
 
 Results
 -------
 
-Figures from the clean-clone CI run of 8fa3e9f, whose controller cell takes the clock without input
-cells (Run time below); every row outside the channel and trim benches has the figures of the CI
-runs of 924910b, 87eb867 and 3bb6e94 before it. The preamplifier core is the extracted layout with
-its parallel fingers merged; every other block is a schematic netlist. Worst is the worst corner's figure; the trim and window rows hold
-six mismatch samples at each corner, the servo shift row six. Rows still open are in
-``signoff/pending`` with their reasons.
+Every row of ``signoff/nestrak.toml`` at every corner, from the clean-clone CI run of LANDING:
+tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
+preamplifier core is its extracted layout with its parallel fingers merged; every other block is a
+schematic netlist. The model rows are the Verilog-A model, fitted at each corner by the model bench.
+Rows still open are listed in ``signoff/pending`` with their reasons: peaking_follows_rc and
+search_excursion after three or more attempts, overrange_follow_fire at ss_cold after one.
 
-.. list-table::
-   :header-rows: 1
+.. include:: records/results.rst
 
-   * - Row
-     - Limit
-     - Worst
-     - Range over the corners
-   * - ENC on 10 pF, reset open
-     - at most 0.2 fC rms
-     - 0.162 (ff_hot)
-     - 0.115 to 0.162
-   * - sensitivity at 10 fC
-     - 4.0 to 6.0 mV/fC
-     - 4.75 (ss_hot)
-     - 4.75 to 5.19
-   * - hit to peak, 5 / 100 fC
-     - at most 30 ns
-     - 23.2 / 23.4 (ss_hot)
-     - 17.7 to 23.4
-   * - 5 fC hit to peak against the corner's R·C
-     - -5 to 5%
-     - +8.9 (ff_hot), open
-     - -5.6 (ss_cold) to +8.9
-   * - TIME_DIFF at 5 fC; smallest fall between charges
-     - at most 20 ns; at least 0
-     - 5.56 (ss_hot); 0.203 (ff_hot)
-     - 3.75 to 5.56; 0.203 to 0.268
-   * - pile-up shift, 5 fC 250 ns after 100 fC
-     - -1 to 1 ns
-     - -0.158 (ss_cold)
-     - -0.158 to -0.066
-   * - whole channel, hits handled; hit to ready
-     - 4 of 4; at most 200 ns
-     - 4; 168.6 (ss_cold)
-     - 4 at every corner; 134.8 to 168.6
-   * - start-up, ramp to settled baseline
-     - at most 2 us
-     - 1.92 (ss_cold)
-     - 1.02 to 1.92
-   * - baseline excursion during the search; drift after DONE
-     - at most 0.1 mV each
-     - 0.313 (ss_cold), open; 0.082 (ff_hot)
-     - 0.021 to 0.313; 0.028 to 0.082
-   * - thresholds after trim, less their targets
-     - -1 to 1 mV
-     - +0.70 (ss_cold sample 4)
-     - -0.52 to +0.70
-   * - window margins down / up
-     - at least 0 mV
-     - 19.8 (ff_hot) / 22.5 (ss_hot)
-     - 19.8 to 23.3 / 22.5 to 27.2
-   * - DC shift of SHOUT between the servo's modes
-     - -0.1 to 0.1 mV
-     - 0.035 (ff_hot)
-     - 0.011 to 0.035
-   * - servo share of the output noise power
-     - at most 10%
-     - 1.47 (ss_hot)
-     - 1.38 to 1.47
-   * - calibration-state noise, SHOUT to a threshold
-     - at most 0.25 mV rms
-     - 0.245 (ff_hot)
-     - 0.194 to 0.245
-   * - phase margin: preamplifier reset open / closed
-     - at least 50 deg
-     - 130.7 (ss_hot) / 97.2 (ff_hot)
-     - 130.7 to 133.0 / 97.2 to 124.8
-   * - phase margin: shaper op-amp / servo
-     - at least 50 deg
-     - 59.7 / 50.5 (ss_cold)
-     - 59.7 to 69.9 / 50.5 to 70.1
-   * - Verilog-A model's 20 fC peak against the transistors
-     - -5 to 5%
-     - 2.54 (ss_cold)
-     - 1.07 to 2.54
-   * - idle supply current at 1.2 V, 27 C
-     - at most 3.8 mA
-     - 2.77 (tt)
-     -
-   * - controller: bench failures, unknowns after reset
-     - 0
-     - 0, 0
-     - Icarus
-   * - controller flow: violations, setup and hold slack
-     - 0; at least 0 ns
-     - 0; 18.20; 0.082 ns
-     - slow and fast libraries, 5% derate
-
-The three planted faults (a doubled preamplifier feedback capacitor, a Miller capacitor with a
-slipped decimal, and a controller that drops FAST one clock after PARK) were each caught in that run,
-and the layout fault of ``signoff/csa.toml`` (the dummy's gate rail drawn on to the reset switch's
-gate contact, shorting its two control nets) fails LVS.
+The four planted faults of the channel (a doubled preamplifier feedback capacitor, caught on the
+transistors' and on the model's sensitivity, a Miller capacitor with a slipped decimal, and a
+controller that drops FAST one clock after PARK) were each caught in that run, and the layout fault
+of ``signoff/csa.toml`` (the dummy's gate rail drawn on to the reset switch's gate contact, shorting
+its two control nets) failed LVS.
 
 Threshold trim
 --------------
 
 Without trim, the thresholds sit where the ladder's nominal codes put them against the idle baseline
-and the comparators' offsets. Each trim run prints both (``untrimmed_th1_mv`` and ``error_th1_mv``,
-and their threshold-two twins, in its command log). Over the six seeds at each corner of the CI run
-of 8fa3e9f the untrimmed errors were -1.33 to +3.86 mV on threshold one and -0.86 to +4.04 mV on
-threshold two, and the trimmed errors -0.52 to +0.70 mV on both, each read from a baseline that moved less than
-0.1 mV over the read-out and with both states read 0.1 mV either side of the flip point.
+and the comparators' offsets. Each trim run on transistors prints both (``untrimmed_th1_mv`` and
+``error_th1_mv``, and their threshold-two twins, in its command log). Over the six seeds at each
+corner of the CI run of LANDING the untrimmed errors were UNTRIMMED, and the trimmed errors
+TRIMMED, each read from a baseline that moved less than 0.1 mV over the read-out and with both
+states read 0.1 mV either side of the flip point.
+
+The same controller against the channel's Verilog-A model, over 1000 seeds of comparator offset,
+gives the statistics below.
+
+.. image:: plot_trim.png
+
+.. include:: records/calibration.rst
 
 Peaking against R·C
 -------------------
@@ -245,8 +218,7 @@ Peaking against R·C), and the row stands in ``signoff/pending``.
 Noise by block
 --------------
 
-From ``signoff sim signoff/nestrak.toml noise --corner tt,ss_hot`` on the landing commit's circuits
-(the noise bench sums each block's device noise sources, 1 kHz to 1 GHz, at SHOUT in operation):
+From the noise bench of the CI run of LANDING at tt and ss_hot (its post sums each block's device noise sources, 1 kHz to 1 GHz, at SHOUT in operation):
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +256,65 @@ and threshold two) the same runs give 0.228 and 0.235 mV rms: servo 32 and 27%, 
 and 22%, ladders 19 and 20%, shaper network 17 and 18%, divider 8 and 8%, parked preamplifier 4 and
 4%. Before the 5 pF that PARK hangs on SHOUT, the op-amp carried 34 and 40% of 0.255 and 0.271 mV
 rms, most of it above 100 MHz (design notes, Calibration-state noise).
+
+The output noise spectrum at the four corners, with its integral from 1 kHz, from ``make
+record-noise``:
+
+.. image:: plot_noise.png
+
+.. include:: records/noise.rst
+
+Over-range behaviour
+--------------------
+
+The over-range bench runs the channel from its operating point with both ladders at their nominal
+codes: an isolated 10 fC hit, then 200 fC and 1 pC, each followed 1 us later by another 10 fC hit.
+Figures from the CI run of LANDING:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - TIME_DIFF at 200 fC / 1 pC, ns
+     - 1.20 / 1.02
+     - 1.38 / 1.21
+     - 1.64 / 1.45
+     - 1.17 / 0.96
+   * - TIME_DIFF rise after comparator one, ns (row, at most 1)
+     - 0.52
+     - 0.70 to 0.75
+     - 0.74 to 0.75
+     - 0.40
+   * - follow-up 10 fC hit: width / firing shift, ns (rows, ±0.3 / ±0.5)
+     - 0.05 / -0.18
+     - 0.09 / 0.72, open
+     - 0.05 / -0.14
+     - 0.04 / -0.10
+
+Each over-range hit gives one TIME_DIFF pulse and one reset at every corner. At ss_cold the reset
+switch drains 1 pC only partly within T_R, SHOUT stays below threshold one for about 300 ns after
+the reset, and the baseline is still about 1.4 mV low 1 us later (design notes, Recovery after 1 pC
+at ss_cold).
+
+The model
+---------
+
+``model/nestrak.va`` follows the channel's equations: the preamplifier as a transconductor with Cf
+and Rf, the pole-zero network, the multiple-feedback low-pass on a two-pole op-amp, the servo as an
+integrator with its fast and slow time constants, and comparators that switch smoothly (tanh)
+around their offsets. The model bench measures Cf, Rf and the network's R and C at the corner and
+fits only the preamplifier's output resistance and node capacitances and the op-amp's gain and
+poles. The model is linear by construction, so its linearity record shows numerical error, and its
+TIME_DIFF is the crossing difference alone, without the one-shot's 0.7 to 1.2 ns of end delay that
+the transistor widths carry.
+
+.. image:: plot_timediff.png
+
+.. include:: records/linearity.rst
 
 Crossings
 ---------
@@ -354,28 +385,3 @@ time step of 6e-21 s. Rerun outside signoff from the same deck with a largest st
 or with reltol 5e-5, it completed with the figures given above (identical in both reruns);
 with abstol 1e-11 it stopped again at 9.44 us. ``signoff/pending`` lists the stop, the search
 excursion at fast transistors with slow passives and the peaking misses under corner_crossings.
-
-Run time
---------
-
-The clean-clone ``.ci/run`` of 8fa3e9f (empty HOME, CI=true, 8 cores) took 19 min 30 s of wall
-time and 132 CPU minutes (user and system time of the whole run). Minutes of each bench of the
-channel's configuration, from the file times of its run folders (8 runs at a time on 8 cores):
-trim 49.8 (24 runs), channel 28.6 (4), servo_shift 14.3 (24), noise 9.9, pulse 7.5, model 5.5,
-loop 5.3, timediff 4.8, flow 3.2, pileup 2.9 and current 0.2; the three faults took 239 s and
-``signoff/csa.toml`` about 15 s.
-
-The clean-clone runs before it, with the same circuits and the clock's two input inverters in the
-controller cell, took 223 CPU minutes (924910b: trim 117.8, channel 51.8), 176 (87eb867: trim 91.2,
-channel 39.7) and 232 (3bb6e94: trim 118.6, channel 57.5), all with the same figures; that of
-85a8d94 in the previous issue's last stop took 153 (trim 77.0, channel 24.6). Each channel deck of
-the 924910b run took exactly the time points of the same deck run by ``signoff sim`` at 16:15 (24919
-at tt), which took 6.7 minutes there, 13 in that CI run and 9.1 when run again at 18:35, so this
-virtual machine's speed moves by up to about 1.5 times. The benches that did not change took 54
-minutes together in the 8fa3e9f run, against 46 in that of 87eb867 and 57 in that of 3bb6e94.
-
-The cut came from the time points of the trim deck at tt: 95 a clock period, about 45 on each edge,
-set by the clock's input inverters in front of the controller's bridge. The bridge now takes the
-clock's ideal edge directly; the channel deck at tt takes 13199 time points instead of 24919, and the
-trim deck at tt without mismatch 97 s instead of 246 s with the same read-out (design notes,
-Simulation cost of the clock).

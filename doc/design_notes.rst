@@ -186,13 +186,102 @@ therefore take the extracted netlist with its parallel fingers merged into multi
 with summed junction areas (``layout/merge_fingers.py``), which is the form the kit's model is
 written for. The wiring capacitance alone lowers the sensitivity at tt by 1.7%.
 
-One-shot race under a loose tolerance
--------------------------------------
+One-shot on hits above the range
+--------------------------------
 
-The first timediff bench without the controller, at a 1 ns step with reltol 1e-3, gave no TIME_DIFF
-pulse at all. The one-shot's set signal is a self-timed pulse of about 0.4 ns that ends when busy
-rises, and the loose tolerance let busy flip before the TIME_DIFF latch had. The benches keep the
-project's reltol of 1e-4, with which the same step gives widths within 0.1 ns of a 0.2 ns step.
+The first one-shot armed on a level, comparator one fired and not busy, and TIME_DIFF set busy. A
+hit far above the range fires both comparators within picoseconds, so comparator two cleared
+TIME_DIFF before it could set busy, no reset followed, and when comparator two released with
+comparator one still fired the level armed a second TIME_DIFF that the time-out ended (review runs
+of the channel at ss_cold with 1 pC, and at tt). The over-range bench run on the first one-shot
+reproduced it at ss_cold: no TIME_DIFF for the 1 pC hit, comparator one fired for 1 us, and a
+39 ns TIME_DIFF 970 ns later that swallowed the next 10 fC hit.
+
+Comparator one now sets busy itself, through an armed state that is set only while both
+comparators, busy and CAL are low, so a comparator still fired when a hit or CAL ends can never
+start another. Start lasts until busy has been high for about a nanosecond (a delayed copy of busy
+disarms it), so busy never depends on a pulse of a few hundred picoseconds. TIME_DIFF is busy
+until comparator two, ANDed with busy and delayed by about 0.7 ns, or the time-out sets the end
+latch. Its width is therefore the crossing difference plus that delay and never less than the
+delay, about 1 ns for 1 pC, where comparator two fires with comparator one (datasheet,
+Over-range behaviour).
+
+Transient stops in the one-shot
+-------------------------------
+
+The same over-range hit at tt stopped the channel bench 134 ns after the hit on a time step of
+6e-21 s, and reworked one-shots stopped the timediff, pileup and channel benches at ss_cold, most
+often as the hold-off ramp ended and once as comparator one released slowly after 1 pC. A
+stand-alone deck of the one-shot with ideal comparator edges, 30 hits of random kind and timing at
+a 5 ns largest step, reproduced both failures in seconds: in 12 runs of the first one-shot, 4
+stopped and most of the others gave a second TIME_DIFF or a reset without one.
+
+Two mechanisms were found. After a rejected time step ngspice restarts Newton from the rejected
+solution, and for Verilog-A devices such as the kit's transistors it makes no prediction from the
+accepted points (its loader for compiled Verilog-A reads the last solution). A latch of a few fF that changed state
+inside the rejected step can then stay in that state in the shorter retry while its cause, a ramp
+on a large capacitor, is pulled back: the end latch flipped with every input idle and re-opened
+TIME_DIFF. The kit's transistor model also has no Newton limiting. A kit model compiled here with
+a print of every evaluation beyond 4 V showed iterates of tens to thousands of volts on stack nodes
+and keeper nodes, nodes of a few fF with almost no conductance, before the solution turned to nan;
+every later retry starts from it, and the step shrinks until it is too small. The same deck on
+another kit's built-in transistor models, which limit and predict, stopped in none of 18 runs.
+
+The one-shot therefore holds every latch with a level of a large capacitor wherever a retry could
+leave it inconsistent: the time-out ramp runs from start to the end of busy and keeps the end latch
+set, and start is acknowledged by the delayed busy. Every stack node carries 10 fF, and the timer
+sources are steered to ground while their ramps are held, so no node of a few fF floats. In the
+stand-alone deck this version stopped in none of 36 runs, and one run gave a time-out hit without
+its reset; with 10 fF on the gate outputs instead of the stack nodes an earlier version stopped in
+13 of 24. The stops depend on the step history, so another deck can still meet one: holding the
+states on 0.1 pF with weak keepers, or making ready a level, moved the stops to other benches and
+corners, and the channel bench stopped at ss_cold with ``set xtrtol=7``, which lengthens its steps.
+The channel bench keeps the trtol of 1 that ngspice sets for decks with co-simulated parts.
+
+Time-out path
+-------------
+
+A 2 fC hit, which crosses threshold one only, was ready 204.6 ns after arrival at ss_hot (CI run of
+4e79c7d): comparator one fires about 12 ns after the hit, then came the 35 ns time-out, T_R and
+T_H. The time-out is now 25 ns, still more than three times the longest TIME_DIFF of a hit in the
+range (6.8 ns at 5 fC, ss_hot), and the path is ready within 196.7 ns at every corner
+(``signoff sim signoff/nestrak.toml channel`` at each corner).
+
+Recovery after 1 pC at ss_cold
+------------------------------
+
+After 1 pC at ss_cold the channel is ready only 479 ns after the hit, against 123 to 152 ns at
+the other corners, and a 10 fC hit 1 us later fires comparator one 0.72 ns late (over-range bench,
+CI run of 71d9f76). The reset switch is an nmos whose source sits near IN, which 1 pC pulls to
+0.45 V; at 1.14 V and -40 C it has about 0.1 V of overdrive and drains only about 0.9 pC within
+the 90 ns reset. IN is still 7 mV low when the reset opens, the preamplifier drains the rest
+through Rf, SHOUT stays below threshold one for about 300 ns and the servo integrates that
+excursion. Three attempts:
+
+1. Re-closing the reset whenever comparator one fired during the hold-off: 200 fC at ss_hot and
+   1 pC at ff_hot gave two resets, which the over-range rows forbid.
+2. The core's pmos switch, which closes the same path while PARK is high, closed during every
+   reset too (PARK or RESET, from a gate in the bias leaf; the core and its layout unchanged). Its
+   source lies on the output's side, near VDD after such a hit, so it conducts hardest where the
+   nmos is weakest. Every over-range row was met at the four corners, with the channel ready
+   159 ns after 1 pC at ss_cold and the 10 fC hit 1 us later firing 0.25 ns early (-0.11 to
+   -0.25 ns over the corners), and the small hits' ready times did not move (a clean-clone CI run of
+   a working tree with the gate). But with a nor as the gate the noise bench's operating point at
+   ss_cold fell to a transient start that settled 90 mV off; with a nand and an inverter the loop
+   bench's last operating point at ss_cold failed (its reset-closed copy now has the pmos on) and
+   the pile-up bench at tt stopped on its time step as the 5 fC hit set busy (a run with a build of
+   the kit's PSP model that prints large Newton iterates showed busy at 8 V and TIME_DIFF's buffer
+   at 17 V in that step).
+3. The pmos closed only for the first 50 ns of each reset (RESET delayed through 360 kohm and
+   0.2 pF), so that it opens while the nmos still conducts and stays open with RESET held high, as
+   in the loop bench: that bench converged at ss_cold, and the over-range bench's operating point
+   there failed.
+
+The electrical fix of the second and third attempts meets the rows; what stops it is the operating
+point at ss_cold, which already needs source stepping in the over-range, loop and servo-shift
+benches of 71d9f76 and which each added gate tips one way or the other (gmin stepping with 20
+steps, 20 source steps or 500 iterations did not rescue the third attempt's). The row stays open
+with 71d9f76's circuits.
 
 Controller outputs at the operating point
 -----------------------------------------
@@ -308,6 +397,58 @@ run), so they reached no analog node of the trim bench and next to none of the c
 input cells of the reset and the comparators and the output cells stay. The mismatch samples of the
 trim bench changed with the four devices fewer, since the kit's mismatch draws follow the netlist's
 order.
+
+Simulation cost of the benches
+------------------------------
+
+The trim bench's quiet clock periods took 32 time points each, and fewer than half of them followed
+the circuit. Every corner of a PWL source is a breakpoint, after which ngspice restarts at a tenth
+of its last step, so each 0.5 ns clock edge cost about 12 points and each 10 ns step of the injected
+noise about 5, and the noise ran on for 1.1 us after the last vote. The clock now comes from
+digital events through a bridge, whose edge costs one breakpoint, the noise stops at 1.6 us, after
+PARK has fallen, which the post checks, and the deck sets xtrtol to 7 instead of the trtol of 1
+that ngspice imposes on a deck with co-simulated parts. The trim deck at tt takes 2990 time points
+instead of 6039, and the errors, flip points and windows are unchanged at all four corners
+(``signoff sim signoff/nestrak.toml trim --samples 2`` at each corner, fd6049c against 4e79c7d).
+The channel bench takes its clock from a gated digital oscillator in the same way but keeps the
+trtol of 1 (Transient stops in the one-shot).
+
+Every tran, ac and noise command solves its own operating point, about 1700 Newton iterations of
+gmin stepping in these decks. The servo-shift bench takes each state's operating point from the
+first point of its drift transient, and the noise, loop and calibration-noise decks read the
+supply from its source. Source stepping alone found the loop bench's operating points in 600
+iterations at tt but failed at ss_cold, so the default order stays.
+
+The pulse, noise and model benches then still ran their transients at a largest step of 0.1 ns:
+the pulse bench 4400 ns of it, and the feedback-capacitor faults ran it again. With a largest step
+of 0.5 ns, where the parabola through the lowest three points still finds each peak, the pulse
+bench's sensitivity moved by 0.03% at tt (5.1193 to 5.1209 mV/fC), its hit to peak by 8 ps and
+its linearity from 0.261 to 0.245%, the noise bench's 10 fC gain by 0.03% (ENC 0.1386 to
+0.1385 fC rms at tt), and the model's agreement by at most 0.03 points (clean-clone CI run of a
+working tree with these settings against the CI run of 71d9f76); the pulse, noise and model
+benches took 101, 156 and 127 s over the four corners instead of 436, 296 and 418. A largest step
+of 5 ns made the gain 0.65% high, and the time-difference bench, whose one-shot then switches
+within one step, stopped at ss_cold with it, so it and the pile-up bench keep their 1 ns.
+
+In the trim bench the injected noise's 10 ns samples were still breakpoints of a pwl source. The
+same piecewise-linear waveform as a function of time in a B-source sets none; at tt sample 1 the
+run took 2452 time points instead of 2990 and 54.6 s instead of 62.5, with the same flip points.
+Its calibration-state noise deck runs at 20 points a decade instead of 40, which the interpolation
+onto the record's bins does not need finer.
+
+Calibration bench on the model
+------------------------------
+
+Icarus cannot be run a second time inside one ngspice process: a second ``tran`` left the
+controller frozen with only a message. The bench therefore runs all its calibrations in one
+transient, pulses RST_N low between them and changes the model's offsets with ``altermod`` at a
+``stop``. ``echo $&vec`` keeps six significant digits, which could no longer tell a read time from
+its calibration's end beyond a millisecond, so the bench prints differences. ngspice writes an
+unknown model parameter to stderr and runs on, so the first runs against a model without offset
+parameters reported 21 failed checks instead of an error; every deck run by the measurement code
+now fails on such a message. The model's op-amp first drove its output from an ideal source, and
+the co-simulated calibration stopped on its time step at a breakpoint of the vote-noise source at
+tt; through its 100 ohm output resistance the same run completes.
 
 Hold margin of the controller
 -----------------------------

@@ -156,3 +156,60 @@ rows below give each failing case of that review with the fix and the run that c
      - The flow works in its run folder, with a hold repair margin of 0.1 ns on top of the
        0.25 ns clock uncertainty: 0.082 ns of hold slack after routing.
      - ``flow.hold_slack_ns``
+
+Review of the channel at its limits
+-----------------------------------
+
+The channel of 4e79c7d was driven past the ends of its range at the corners (hits far above 100 fC,
+a hit between the thresholds), its transient stops were traced, and CI's CPU time was measured with
+``/usr/bin/time`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A hit far above the range fires both comparators within picoseconds; TIME_DIFF is a glitch,
+       busy is never set, no reset follows, and the level arm gives a false TIME_DIFF ended by the
+       time-out hundreds of ns later, which swallows the next hit.
+     - serious
+     - Comparator one's edge alone starts busy, through an armed state that needs both comparators
+       seen released; busy starts TIME_DIFF and the reset; TIME_DIFF ends on comparator two delayed
+       by about 0.7 ns, its stated minimum width.
+     - over-range bench at four corners (200 fC and 1 pC, each followed by 10 fC): one TIME_DIFF
+       within 1 ns of comparator one and one reset a hit, no stray pulse, the follow-up hit's width
+       and firing time; pytest cases of its measurement
+   * - Transients stop on a time step of about 1e-20 s, as a ramp of the one-shot ends or a
+       comparator releases slowly: ngspice restarts a rejected step from its last solution with no
+       prediction for the kit's Verilog-A transistors, whose Newton iterates are not limited, and
+       floating stack nodes of a few fF were thrown far outside the rails until the solution turned
+       to nan.
+     - serious
+     - Latches held by levels of the large ramp capacitors where a retry could leave them
+       inconsistent, start acknowledged by a delayed busy, 10 fF on every stack node, timer sources
+       steered to ground while their ramps are held; the channel bench keeps ngspice's trtol of 1.
+     - over-range bench with the channel bench's step settings at four corners; the crossing runs;
+       a stand-alone deck of the one-shot, 36 runs of 30 random hits (design notes, Transient stops
+       in the one-shot)
+   * - A 2 fC hit, crossing threshold one only, is ready 204.6 ns after arrival at ss_hot.
+     - minor
+     - Time-out of 25 ns instead of 35, still over three times the longest TIME_DIFF in the range.
+     - ``channel.ready_small_ns`` at four corners, a row of its own
+   * - CI's clean-clone run took 225 CPU minutes, about 115 of CI's 120 on a 2-core machine before
+       the new benches.
+     - serious
+     - The trim bench's clock from digital events, its noise only during the search and trtol 7;
+       no repeated operating points in the servo-shift, noise and loop benches; shorter noise and
+       pulse transients; the channel bench's clock from a gated oscillator.
+     - README, CI run time, with both runs' CPU time by ``/usr/bin/time`` and their ratio
+   * - After 1 pC at ss_cold the reset switch has about 0.1 V of overdrive, IN is still 7 mV low
+       when it opens, the channel is ready only 479 ns after the hit, and a 10 fC hit 1 us later
+       fires 0.72 ns late.
+     - minor
+     - Open after three attempts: the pmos beside the reset switch, closed during the reset, met
+       every over-range row but tipped the operating points at ss_cold (design notes, Recovery
+       after 1 pC at ss_cold).
+     - ``overrange.follow_fire_shift_ns``, listed in ``signoff/pending``

@@ -21,13 +21,12 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from the clean-clone CI run of 8fa3e9f, whose controller cell takes the clock without input
-cells (see CI run time); every row outside the channel and trim benches has the figures of the CI runs
-of 924910b, 87eb867 and 3bb6e94 before it,
-at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
-preamplifier core is its extracted layout; every other block is a schematic netlist. Worst is the
-worst corner's figure. Open rows are in `signoff/pending` with their reasons; doc/datasheet.rst has
-the noise by block, the trim, the peaking against R·C and the crossings.
+Figures from the clean-clone CI run of LANDING at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C),
+ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The preamplifier core is its extracted layout;
+every other block is a schematic netlist, and the model rows are the Verilog-A model fitted at each
+corner. Worst is the worst corner's figure. Open rows are in `signoff/pending` with their reasons;
+doc/datasheet.rst has every row at every corner, the trim, the noise, the over-range behaviour, the
+model's records and the crossings.
 
 | Row | Limit | Worst | Range | Status |
 |---|---|---|---|---|
@@ -36,46 +35,41 @@ the noise by block, the trim, the peaking against R·C and the crossings.
 | hit to peak, 5 / 100 fC | at most 30 ns | 23.2 / 23.4 (ss_hot) | 17.7 to 23.4 | met |
 | hit to peak against the corner's R·C | -5 to 5% | +8.9 (ff_hot) | -5.6 to +8.9 | open after three attempts |
 | shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.26 (tt) | tt | met |
-| TIME_DIFF at 5 fC | at most 20 ns | 5.56 (ss_hot) | 3.75 to 5.56 | met |
-| TIME_DIFF falls with charge | at least 0 ns | 0.203 (ff_hot) | 0.203 to 0.268 | met |
-| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.158 (ss_cold) | -0.158 to -0.066 | met |
+| TIME_DIFF at 5 fC | at most 20 ns | 6.79 (ss_hot) | 4.39 to 6.79 | met |
+| TIME_DIFF falls with charge | at least 0 ns | 0.204 (tt) | 0.204 to 0.267 | met |
+| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.165 (ss_cold) | -0.165 to -0.072 | met |
 | whole channel, hits handled | 4 of 4 | 4 | every corner | met |
-| hit to ready | at most 200 ns | 168.6 (ss_cold) | 134.8 to 168.6 | met |
+| hit to ready | at most 200 ns | 170.3 (ss_cold) | 136.5 to 170.3 | met |
+| 2 fC hit, ended by the 25 ns time-out, to ready | at most 200 ns | 196.7 (ss_cold) | 158.3 to 196.7 | met |
 | 2 fC hit ended by the time-out | 1 | 1 | every corner | met |
-| start-up | at most 2 us | 1.92 (ss_cold) | 1.02 to 1.92 | met |
+| hits of 200 fC and 1 pC: one TIME_DIFF within 1 ns of comparator one, one reset; no stray pulse | 2; 0 | 2; 0 | every corner | met |
+| 10 fC hit 1 us after an over-range hit: width / firing shift | ±0.3 / ±0.5 ns | 0.09 / 0.72 (ss_cold) | 0.04 to 0.09 / -0.18 to 0.72 | width met; firing shift open at ss_cold |
+| start-up | at most 2 us | 1.93 (ss_cold) | 1.02 to 1.93 | met |
 | baseline excursion during the search | at most 0.1 mV | 0.313 (ss_cold) | 0.021 to 0.313 | open at ss_cold after four attempts |
-| baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.028 to 0.082 | met |
+| baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.027 to 0.082 | met |
 | thresholds after trim, 6 seeds a corner | -1 to 1 mV | +0.70 (ss_cold sample 4) | -0.52 to +0.70 | met |
 | window margins down / up, 6 seeds a corner | at least 0 mV | 19.8 (ff_hot) / 22.5 (ss_hot) | 19.8 to 23.3 / 22.5 to 27.2 | met |
 | DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.035 (ff_hot) | 0.011 to 0.035 | met |
 | servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
 | calibration-state noise | at most 0.25 mV rms | 0.245 (ff_hot) | 0.194 to 0.245 | met |
-| supply current at 1.2 V, 27 C | at most 3.8 mA | 2.77 | tt | met |
-| preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 (ss_hot) / 97.2 (ff_hot) | 130.7 to 133.0 / 97.2 to 124.8 | met |
+| supply current at 1.2 V, 27 C | at most 3.8 mA | 2.79 | tt | met |
+| preamplifier phase margin, reset open / closed | at least 50 deg | 130.7 (ss_hot) / 97.2 (ff_hot) | 130.7 to 132.9 / 97.2 to 124.8 | met |
 | shaper op-amp / servo phase margin | at least 50 deg | 59.7 / 50.5 (ss_cold) | 59.7 to 69.9 / 50.5 to 70.1 | met |
-| model's 20 fC peak against transistors | -5 to 5% | 2.54 (ss_cold) | 1.07 to 2.54 | met |
-| controller bench failures, unknowns after reset | 0 | 0, 0 | Icarus | met |
+| model's 20 fC peak against transistors | -5 to 5% | 1.65 (ss_cold) | 0.17 to 1.65 | met |
+| model's sensitivity; hit to peak at 5 / 100 fC | 4.0 to 6.0 mV/fC; at most 30 ns | 4.76 (ss_hot); 23.2 (ss_hot) | 4.76 to 5.20; 17.6 to 23.2 | met |
+| controller: Icarus bench failures, unknowns after reset, failures against the model | 0 | 0, 0, 0 | Icarus and ngspice | met |
 | controller flow: violations, setup and hold slack (5% derate) | 0; at least 0 ns | 0; 18.20; 0.082 ns | slow and fast libraries | met |
-| preamplifier core alone (`signoff/csa.toml`): DRC, LVS, phase margin | 0; match; at least 50 deg | 0; match; 103.1 deg | 103.1 to 106.4, extracted, four corners | met |
+| preamplifier core alone (`signoff/csa.toml`): DRC, LVS, phase margin | 0; match; at least 50 deg | 0; match; 103.06 deg | 103.06 to 106.45, extracted, four corners | met |
 
-The three planted faults of the channel (a doubled preamplifier feedback capacitor, a Miller
-capacitor with a slipped decimal, and a controller that drops FAST one clock after PARK) and the
-layout fault of the preamplifier core (the dummy's gate rail drawn on to the reset switch's gate
-contact, which shorts the switch's two control nets) were each caught in the same run.
+The four planted faults of the channel (a doubled preamplifier feedback capacitor, which fails both
+the transistors' and the model's sensitivity, a Miller capacitor with a slipped decimal, and a
+controller that drops FAST one clock after PARK) and the layout fault of the preamplifier core (the
+dummy's gate rail drawn on to the reset switch's gate contact, which shorts the switch's two
+control nets) were each caught in the same run.
 
 ## CI run time
 
-The clean-clone `.ci/run` of 8fa3e9f (empty HOME, CI=true, 8 cores) took 19 min 30 s of wall time
-and 132 CPU minutes, within the budget of about 200 that a 2-core machine needs under CI's 120
-minutes. Minutes of each bench, from the file times of its run folders: trim 49.8 (24 runs),
-channel 28.6 (4), servo_shift 14.3 (24), noise 9.9, pulse 7.5, model 5.5, loop 5.3, timediff 4.8,
-flow 3.2, pileup 2.9, current 0.2; the three faults took 239 s and `signoff/csa.toml` about 15 s.
-The runs of 924910b, 87eb867 and 3bb6e94 before it took 223, 176 and 232 CPU minutes, trim 91 to
-119 of them: two input inverters on the controller's clock set about 45 time steps on every clock
-edge, and the clock now reaches the controller's bridge without them (design notes, Simulation cost
-of the clock). The benches that did not change took 54 minutes together, against 46 in the run of
-87eb867 and 57 in that of 3bb6e94 (trim 118.6, channel 57.5 there), so the machine ran at about the
-speed of the slower of those runs. All four gave SIGNOFF PASS for csa and SIGNOFF OPEN for nestrak.
+CIRUNTIME
 
 ## Sign-off
 
@@ -90,18 +84,26 @@ copy of the locked limits. The drawn preamplifier core has its own configuration
 ## Set-up and use
 
 The machine needs ngspice 45 with d_cosim and Icarus's libvvp, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and
-Python 3 with numpy, scipy and pytest.
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, KLayout and OpenVAF, the IHP SG13G2 kit in
+`$PDK_ROOT`, and Python 3 with pip. On a fresh machine with those tools, from the project's root:
+
+```
+make channel   # installs numpy, scipy and pytest, builds the controller and the drawn core, runs the whole channel at tt
+make test      # installs the same packages and runs the pytest cases of the measurement code
+```
 
 | Command | What it does |
 |---|---|
-| `make channel` | builds the controller for co-simulation and runs the whole channel at the typical corner, printing its figures |
+| `make channel` | builds the controller for co-simulation and the extracted preamplifier core, and runs the whole channel at the typical corner, printing its figures |
+| `make test` | runs the pytest cases of the measurement code |
 | `make layout` | draws the preamplifier core with Magic from `layout/csa_core.tcl` into `build/layout/csa_core.gds`, which every bench then simulates as extracted |
 | `make layout-png` | renders `doc/csa_layout.png` from that GDS |
-| `make test` | runs the pytest cases of the measurement code |
-| `make crossings` | runs each block's shortest bench at the three crossings of the specification's ranges, outside CI; logs in `build/crossings` |
-| `make record-calibration` | runs the controller against the channel model over 1000 seeds of comparator offset at two levels of vote noise, outside CI, and writes `doc/records/calibration.rst` and `build/records/calibration.csv` |
 | `make signoff` | runs `signoff run signoff/nestrak.toml` |
+| `make crossings` | runs each block's shortest bench at the three crossings of the specification's ranges, outside CI; logs in `build/crossings` |
+| `make record-calibration` | the controller against the channel model over 1000 seeds of comparator offset at two levels of vote noise; writes `doc/records/calibration.rst` |
+| `make record-linearity` | the model's peak from 1 to 100 fC and its TIME_DIFF in 1 fC steps at the four corners, against the transistors' widths; writes `doc/records/linearity.rst` |
+| `make record-noise` | the noise spectrum at SHOUT from 1 kHz to 1 GHz with its integral at the four corners; writes `doc/records/noise.rst` |
+| `make plots` | installs matplotlib and draws the datasheet's curves into `doc/` from the records and from pulse and channel runs at tt |
 | `.ci/run` | what CI runs: installs the Python packages, builds, tests and signs off every configuration |
 
 ## Layout of the repository
