@@ -20,6 +20,9 @@ ihits det 0 pwl(0 0
 .tran 1n 10400n 0 5n
 .control
 set num_threads=1
+* trtol 2 instead of the 1 that ngspice sets with co-simulated parts: 16% fewer time points; at 7
+* the transient stopped at ss_cold as a hold-off ended (design notes, Transient stops in the one-shot)
+set xtrtol=2
 save v(shout) v(time_diff) v(reset) v(park) v(done) v(cal_err) v(xfe.xoneshot.busy) v(cmp2) v(c1_4)
 run
 wrdata channel.dat v(shout) v(time_diff) v(reset) v(park) v(done) v(xfe.xoneshot.busy) v(cal_err) v(cmp2) v(c1_4)

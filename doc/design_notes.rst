@@ -235,8 +235,19 @@ stand-alone deck this version stopped in none of 36 runs, and one run gave a tim
 its reset; with 10 fF on the gate outputs instead of the stack nodes an earlier version stopped in
 13 of 24. The stops depend on the step history, so another deck can still meet one: holding the
 states on 0.1 pF with weak keepers, or making ready a level, moved the stops to other benches and
-corners, and the channel bench stopped at ss_cold with ``set xtrtol=7``, which lengthens its steps.
-The channel bench keeps the trtol of 1 that ngspice sets for decks with co-simulated parts.
+corners, and the channel bench stopped at ss_cold with ``set xtrtol=7``, which lengthens its steps,
+where ngspice sets a trtol of 1 for decks with co-simulated parts.
+
+With trtol 7 the channel bench took 7746 time points at tt instead of 12524 and about a third less
+CPU time, and it stopped at ss_cold as the 50 fC hit's hold-off ended (8.858 us). The model that
+prints large iterates showed ``ready`` at 8.4 V in that step: the hold-off inverter switches slowly
+on its ramp, but the nor after it and the busy latch flipped inside one step of about 1.5 ns. 37 fF
+of cap_cmim on each timer's first inverter (time-out, reset and hold-off) did not remove the stop
+(8.810 us) and delayed each timer's end by 5 to 10 ns, so that the 2 fC hit at ss_hot was ready only
+after 205.8 ns (``signoff sim`` of the channel, over-range, time-difference and pile-up benches at
+the four corners on the working tree); the loads were taken out again. At trtol 2 the channel bench completed at the four corners with
+10565 time points at tt, and every figure within 0.02 ns, 0.1 us and 0.2 uV of the CI run of
+9201835 at trtol 1; it keeps 2.
 
 Time-out path
 -------------
@@ -427,8 +438,11 @@ its linearity from 0.261 to 0.245%, the noise bench's 10 fC gain by 0.03% (ENC 0
 0.1385 fC rms at tt), and the model's agreement by at most 0.03 points (clean-clone CI run of a
 working tree with these settings against the CI run of 71d9f76); the pulse, noise and model
 benches took 101, 156 and 127 s over the four corners instead of 436, 296 and 418. A largest step
-of 5 ns made the gain 0.65% high, and the time-difference bench, whose one-shot then switches
-within one step, stopped at ss_cold with it, so it and the pile-up bench keep their 1 ns.
+of 5 ns made the gain 0.65% high. The time-difference and pile-up benches ran at a largest step of
+1 ns through their idle stretches; at 5 ns the time-difference bench, whose one-shot then switched
+within one step, stopped at ss_cold, and at 2 ns both completed at the four corners with 23 and 20%
+fewer time points at tt, 5 fC widths within 17 ps and pile-up shifts within 0.01 ns of the CI run of
+9201835 (``signoff sim`` on the working tree).
 
 In the trim bench the injected noise's 10 ns samples were still breakpoints of a pwl source. The
 same piecewise-linear waveform as a function of time in a B-source sets none; at tt sample 1 the

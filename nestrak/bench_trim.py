@@ -95,8 +95,10 @@ def hold(lines, step):
 def readout_control():
     """Bisection of a static offset at each comparator input, then the found flip point held at +-CHECK_OFFSET."""
     end = READ_START + READ_ITERATIONS * READ_STEP + 2 * CHECK_STEP
-    # with XSPICE devices ngspice drops trtol from 7 to 1 for the whole deck, which no figure here needs
-    lines = [".control", "set num_threads=1", "set xtrtol=7", f"stop when time > {READ_START}", f"tran 1n {end} 0 5n",
+    # with XSPICE devices ngspice drops trtol from 7 to 1 for the whole deck, which no figure here needs;
+    # the largest step is the noise's sample step, so that no step spans more than one of its segments
+    lines = [".control", "set num_threads=1", "set xtrtol=7", f"stop when time > {READ_START}",
+             f"tran 1n {end} 0 {NOISE_STEP!r}",
              "let half = v(vdd)[length(v(vdd))-1] / 2",
              "let done_level = v(done)[length(v(done))-1]",
              "let err_level = v(cal_err)[length(v(cal_err))-1]",
