@@ -1,5 +1,5 @@
 nestrak servo shift: channel DC operating points in the calibration state and in operation
-.include $ROOT/benches/noise_env.sp
+.include $ROOT/benches/servo_env.sp
 
 * each state's operating point is the first point of a short transient, which shows that SHOUT
 * stays put; the post rejects a run whose operating point fell back to a transient one

@@ -175,8 +175,8 @@ Every row of ``signoff/nestrak.toml`` at every corner, from the clean-clone CI r
 tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
 preamplifier core is its extracted layout with its parallel fingers merged; every other block is a
 schematic netlist. The model rows are the Verilog-A model, fitted at each corner by the model bench.
-Rows still open are listed in ``signoff/pending`` with their reasons: peaking_follows_rc and
-search_excursion after three or more attempts, overrange_follow_fire at ss_cold after one.
+Rows still open are listed in ``signoff/pending`` with their reasons, each after three or more
+attempts: peaking_follows_rc, search_excursion, and overrange_follow_fire at ss_cold.
 
 .. include:: records/results.rst
 
@@ -297,8 +297,10 @@ Figures from the CI run of LANDING:
 
 Each over-range hit gives one TIME_DIFF pulse and one reset at every corner. At ss_cold the reset
 switch drains 1 pC only partly within T_R, SHOUT stays below threshold one for about 300 ns after
-the reset, and the baseline is still about 1.4 mV low 1 us later (design notes, Recovery after 1 pC
-at ss_cold).
+the reset, and the baseline is still about 1.4 mV low 1 us later. A pmos closed beside the reset
+switch during the reset met every over-range row at the four corners but tipped the operating
+points of other benches at ss_cold; the row stays open after three attempts (design notes,
+Recovery after 1 pC at ss_cold).
 
 The model
 ---------

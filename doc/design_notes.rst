@@ -447,8 +447,31 @@ fewer time points at tt, 5 fC widths within 17 ps and pile-up shifts within 0.01
 In the trim bench the injected noise's 10 ns samples were still breakpoints of a pwl source. The
 same piecewise-linear waveform as a function of time in a B-source sets none; at tt sample 1 the
 run took 2452 time points instead of 2990 and 54.6 s instead of 62.5, with the same flip points.
-Its calibration-state noise deck runs at 20 points a decade instead of 40, which the interpolation
-onto the record's bins does not need finer.
+Its calibration-state noise deck runs at 10 points a decade instead of 40: interpolated onto the
+record's bins, a spectrum of 10 points a decade gives the rms up to the record's Nyquist frequency
+within 0.3% of 20 points a decade, and each bin's density within 4%.
+
+The bridge's clock edge was still a breakpoint, and the trim and channel benches spent about 10
+time points on every clock period. A clock of digital events straight into the controller's
+co-simulation stopped both benches ('time reversal in Icarus Shim VPI': a clock event ran ahead of
+a rejected analog step). The trim bench's clock is now a smooth B-source with edges of about
+0.5 ns, switched on and off in its low half; its edges fall on the solver's own points, at most one
+largest step (10 ns, less than a half period) late, which the controller, counting edges, does not
+see. At tt sample 1 the trim run took 1608 time points instead of 2306, and at each corner's two
+samples the errors, flip points and windows were those of the CI run of 9201835. The channel bench
+with the same clock stopped at ss_hot as the 3 fC hit fired (9.340 us), so it keeps the bridge.
+
+The servo-shift bench runs on the noise bench's channel less its ladders and comparators, which
+hold about half of its transistors and set no DC level of SHOUT: the ladders draw the same current
+from the reference pins in both modes, since CAL moves a half unit from the bottom of the string to
+its top, and the comparators load SHOUT with their gates only. Its operating points, which needed
+source stepping at ss_cold with the ladders, converged in gmin stepping at every corner and sample:
+the 24 runs took 66 s of CPU time instead of about 500, with shifts of 0.0107 to 0.0329 mV against
+0.0105 to 0.0321 in the CI run of 9201835 (``signoff sim signoff/nestrak.toml servo_shift`` on the
+working tree). The ladders' binary trees leave the nodes between off switches joined to the rest
+only through off devices, a likely cause of the operating points that needed source stepping in
+the over-range bench; the loop bench, which has no ladders, needed it too, so there is at least one
+other, and neither is tested yet.
 
 Calibration bench on the model
 ------------------------------

@@ -43,27 +43,20 @@ def figures(output):
     return found
 
 
-def clock_events(stop):
-    """d_source lines of the controller's clock, rising every CLOCK from CLOCK_START until stop."""
-    lines = ["0 0s"]
-    count = int(round((stop - CLOCK_START) / CLOCK))
-    for rise in CLOCK_START + CLOCK * np.arange(count):
-        lines += [f"{rise:.4e} 1s", f"{rise + CLOCK / 2:.4e} 0s"]
-    return "\n".join(lines) + "\n"
+def clock_source(vdd, stop):
+    """The controller's clock, rising every CLOCK from CLOCK_START until stop, as a smooth B-source.
 
-
-def clock_source(vdd):
-    """The clock as digital events through a bridge with 0.5 ns edges.
-
-    A PWL clock puts a breakpoint at both ends of every edge, and after each breakpoint ngspice
-    restarts at a tenth of its last step. The bridge's edge costs one breakpoint.
+    A pwl or pulse clock puts a breakpoint at its edges, and a bridge's edge one, after which
+    ngspice restarts at a tenth of the step: about 10 time points a period. This clock has edges of
+    about 0.5 ns and is switched on and off in its low half; its edges fall on the solver's own
+    points, at most one largest step late, and the largest step is shorter than a half period, so
+    no edge is lost.
     """
-    return "\n".join([
-        "aclock [clock_bits] clock_events",
-        '.model clock_events d_source(input_file="clock.txt")',
-        "aclock_out [clock_bits] [clk_src] clock_bridge",
-        f".model clock_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n)",
-    ])
+    count = int(round((stop - CLOCK_START) / CLOCK))
+    on = CLOCK_START - CLOCK / 4
+    off = CLOCK_START + (count - 1) * CLOCK + 3 * CLOCK / 4
+    return (f"bclock clk_src 0 v = {vdd!r}*0.5*(1+tanh(20*sin(6.283185307*(time-{CLOCK_START!r})/{CLOCK!r})))"
+            f"*u(time-{on!r})*u({off!r}-time)")
 
 
 def search_end(time, park, level):
@@ -187,9 +180,8 @@ def main():
         print(f"# threshold {k}: calibration-state noise {integrated_rms(frequency, density, 1e3, 1e9) * 1e3:.4f} mV rms, "
               f"injected {np.sqrt(np.mean(values ** 2)) * 1e3:.4f} mV rms")
         sources.append(noise_source(f"bnoise{k}", "shout", f"sig{k}_n", values))
-    (folder / "clock.txt").write_text(clock_events(STIMULUS_STOP))
     stimulus = "\n".join([
-        clock_source(vdd),
+        clock_source(vdd, STIMULUS_STOP),
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})",
         *sources,
     ])

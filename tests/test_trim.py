@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nestrak.bench_trim import NOISE_STOP, clock_events, search_end, threshold_report
+from nestrak.bench_trim import NOISE_STOP, clock_source, search_end, threshold_report
 from nestrak.waveform import MeasureError
 
 
@@ -52,10 +52,26 @@ def test_flip_point_read_on_both_sides():
         read_checks({key: value for key, value in answered.items() if key != "below1"})
 
 
+def clock_wave(line, time):
+    """The B-source's expression evaluated with numpy, as ngspice reads it."""
+    expression = line.split(" v = ", 1)[1]
+    expression = expression.replace("tanh", "np.tanh").replace("sin", "np.sin")
+    expression = expression.replace("u(", "step(")
+    return eval(expression, {"np": np, "time": time, "step": lambda x: (x > 0).astype(float)})
+
+
 def test_clock_rises_once_a_period_until_the_stop():
-    lines = clock_events(100e-9).splitlines()
-    assert lines == ["0 0s", "2.5000e-08 1s", "3.7500e-08 0s", "5.0000e-08 1s", "6.2500e-08 0s",
-                     "7.5000e-08 1s", "8.7500e-08 0s"]
+    time = np.linspace(0, 120e-9, 120001)
+    wave = clock_wave(clock_source(1.2, 100e-9), time)
+    high = wave > 0.6
+    rises = time[1:][high[1:] & ~high[:-1]]
+    assert rises == pytest.approx([25e-9, 50e-9, 75e-9], abs=2e-12)
+    # low before the first edge, after the last, and at the switching times, so no edge is cut
+    assert np.all(wave[time < 24e-9] < 0.01)
+    assert np.all(wave[time > 88e-9] < 0.01)
+    # edges of about 0.5 ns
+    edge = time[(wave > 0.12) & (wave < 1.08) & (time < 30e-9)]
+    assert 0.2e-9 < edge[-1] - edge[0] < 0.6e-9
 
 
 def test_search_must_end_inside_the_noise():
