@@ -17,7 +17,7 @@ ihits det 0 pwl(0 0
 + 9300n 0 9301n 1u 9303n 1u 9304n 0
 + 9900n 0 9901n 0.6667u 9903n 0.6667u 9904n 0)
 
-.tran 1n 10400n 0 5n
+.tran 1n 10200n 0 5n
 .control
 set num_threads=1
 * trtol 2 instead of the 1 that ngspice sets with co-simulated parts: 16% fewer time points; at 7

@@ -29,7 +29,7 @@ cw_shout shout 0 30f
 ccmp1 cmp1 0 20f
 ccmp2 cmp2 0 20f
 
-.tran 0.1n 1800n 0 0.5n
+.tran 0.1n 1550n 0 0.5n
 .control
 set num_threads=1
 op

@@ -9,7 +9,7 @@ ihits det 0 pwl(0 0
 + 2300n 0 2301n 333.3u 2303n 333.3u 2304n 0
 + 3300n 0 3301n 3.333u 3303n 3.333u 3304n 0)
 
-.tran 1n 3700n 0 5n
+.tran 1n 3550n 0 5n
 .control
 set num_threads=1
 save v(time_diff) v(reset) v(cmp1) v(cal) v(xfe.xoneshot.busy)

@@ -7,7 +7,7 @@ ihits det 0 pwl(0 0
 + 1150n 0 1151n 1.667u 1153n 1.667u 1154n 0)
 
 * largest step 2 ns, as in the time-difference bench, which stopped at ss_cold with 5 ns
-.tran 1n 1300n 0 2n
+.tran 1n 1250n 0 2n
 .control
 set num_threads=1
 save v(cmp1) v(cal)

@@ -10,7 +10,7 @@ ihits det 0 pwl(0 0
 + 2300n 0 2301n 33.33u 2303n 33.33u 2304n 0)
 
 * largest step 2 ns: at 5 ns the one-shot switched within one step and the transient stopped at ss_cold
-.tran 1n 2700n 0 2n
+.tran 1n 2550n 0 2n
 .control
 set num_threads=1
 save v(time_diff) v(cal) v(cmp2)

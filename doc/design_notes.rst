@@ -456,9 +456,18 @@ time points on every clock period. A clock of digital events straight into the c
 co-simulation stopped both benches ('time reversal in Icarus Shim VPI': a clock event ran ahead of
 a rejected analog step). The trim bench's clock is now a smooth B-source with edges of about
 0.5 ns, switched on and off in its low half; its edges fall on the solver's own points, at most one
-largest step (10 ns, less than a half period) late, which the controller, counting edges, does not
-see. At tt sample 1 the trim run took 1608 time points instead of 2306, and at each corner's two
-samples the errors, flip points and windows were those of the CI run of 9201835. The channel bench
+largest step (less than a half period) late, which the controller, counting edges, does not see. At
+tt sample 1 the trim run took 1608 time points instead of 2306, and at each corner's two samples
+the errors, flip points and windows were those of the CI run of 9201835. With that clock and a
+largest step of 10 ns, the noise's sample step, two of the 24 trim runs of a clean-clone CI run
+stopped on their time step (ff_hot sample 4 in the search, ss_hot sample 5 in the read-out); at
+7.5 ns all 24 completed (``signoff sim signoff/nestrak.toml trim`` on the working tree), with 1727
+time points at tt sample 1. The read-out halves a span of 6 mV six times instead of 12 mV seven
+times, the same 0.094 mV step; a flip point more than 3 mV from its target, three times the row's
+limit, fails the run.
+
+The time-difference, pile-up, over-range, channel and preamplifier-model transients end 50 to
+250 ns sooner, each still past its last hit's ready time or its fit's span. The channel bench
 with the same clock stopped at ss_hot as the 3 fC hit fired (9.340 us), so it keeps the bridge.
 
 The servo-shift bench runs on the noise bench's channel less its ladders and comparators, which

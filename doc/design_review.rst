@@ -201,9 +201,12 @@ a hit between the thresholds), its transient stops were traced, and CI's CPU tim
    * - CI's clean-clone run took 225 CPU minutes, about 115 of CI's 120 on a 2-core machine before
        the new benches.
      - serious
-     - The trim bench's clock from digital events, its noise only during the search and trtol 7;
-       no repeated operating points in the servo-shift, noise and loop benches; shorter noise and
-       pulse transients; the channel bench's clock from a gated oscillator.
+     - The trim bench's clock as a smooth source without breakpoints, its noise from a B-source
+       and only during the search, trtol 7 and a calibration-noise deck of 10 points a decade;
+       the servo-shift bench without the ladders, whose operating points then need no source
+       stepping; no repeated operating points in the servo-shift, noise and loop benches; pulse,
+       noise and model transients at a 0.5 ns largest step, the time-difference and pile-up
+       benches at 2 ns; the channel bench's clock from a gated oscillator and its trtol at 2.
      - README, CI run time, with both runs' CPU time by ``/usr/bin/time`` and their ratio
    * - After 1 pC at ss_cold the reset switch has about 0.1 V of overdrive, IN is still 7 mV low
        when it opens, the channel is ready only 479 ns after the hit, and a 10 fC hit 1 us later

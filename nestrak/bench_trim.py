@@ -25,8 +25,9 @@ STIMULUS_STOP = 2.75e-6
 NOISE_STOP = 1.6e-6
 READ_START = 3.0e-6
 READ_STEP = 80e-9
-READ_ITERATIONS = 7
-READ_SPAN = 12e-3
+# six halvings of 6 mV read a flip point to 0.094 mV, within 3 mV of its target; one outside fails
+READ_ITERATIONS = 6
+READ_SPAN = 6e-3
 CHECK_STEP = 150e-9
 CHECK_OFFSET = 0.1e-3
 STATIONARY = 0.1e-3
@@ -89,9 +90,9 @@ def readout_control():
     """Bisection of a static offset at each comparator input, then the found flip point held at +-CHECK_OFFSET."""
     end = READ_START + READ_ITERATIONS * READ_STEP + 2 * CHECK_STEP
     # with XSPICE devices ngspice drops trtol from 7 to 1 for the whole deck, which no figure here needs;
-    # the largest step is the noise's sample step, so that no step spans more than one of its segments
+    # largest step three quarters of the noise's sample step: at a whole one, two of 24 runs stopped on their step
     lines = [".control", "set num_threads=1", "set xtrtol=7", f"stop when time > {READ_START}",
-             f"tran 1n {end} 0 {NOISE_STEP!r}",
+             f"tran 1n {end} 0 {3 * NOISE_STEP / 4!r}",
              "let half = v(vdd)[length(v(vdd))-1] / 2",
              "let done_level = v(done)[length(v(done))-1]",
              "let err_level = v(cal_err)[length(v(cal_err))-1]",
