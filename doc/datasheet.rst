@@ -164,14 +164,14 @@ Layout
 .. image:: csa_layout.png
 
 The preamplifier core, 5795 um2, drawn by ``make layout`` (Magic, from the kit's device
-generators) and rendered by ``make layout-png``. In the CI run of LANDING ``signoff run
+generators) and rendered by ``make layout-png``. In the CI run of c83ea11 ``signoff run
 signoff/csa.toml`` gives zero DRC errors, an LVS match and the core's own phase margin on the
 extracted netlist, 103.06 to 106.45 deg over the four corners.
 
 Results
 -------
 
-Every row of ``signoff/nestrak.toml`` at every corner, from the clean-clone CI run of LANDING:
+Every row of ``signoff/nestrak.toml`` at every corner, from the clean-clone CI run of c83ea11:
 tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The
 preamplifier core is its extracted layout with its parallel fingers merged; every other block is a
 schematic netlist. The model rows are the Verilog-A model, fitted at each corner by the model bench.
@@ -179,6 +179,11 @@ Rows still open are listed in ``signoff/pending`` with their reasons, each after
 attempts: peaking_follows_rc, search_excursion, and overrange_follow_fire at ss_cold.
 
 .. include:: records/results.rst
+
+The records made outside CI (``make record-noise``, ``make record-linearity`` and ``make
+record-calibration``) and the plots (``make plots``) ran one after another from one checkout of
+c83ea11; where a record says it ran with uncommitted changes, those are the records written before
+it in the same checkout.
 
 The four planted faults of the channel (a doubled preamplifier feedback capacitor, caught on the
 transistors' and on the model's sensitivity, a Miller capacitor with a slipped decimal, and a
@@ -192,8 +197,9 @@ Threshold trim
 Without trim, the thresholds sit where the ladder's nominal codes put them against the idle baseline
 and the comparators' offsets. Each trim run on transistors prints both (``untrimmed_th1_mv`` and
 ``error_th1_mv``, and their threshold-two twins, in its command log). Over the six seeds at each
-corner of the CI run of LANDING the untrimmed errors were UNTRIMMED, and the trimmed errors
-TRIMMED, each read from a baseline that moved less than 0.1 mV over the read-out and with both
+corner of the CI run of c83ea11 the untrimmed errors were -1.33 to +3.86 mV at threshold one and
+-0.86 to +4.04 mV at threshold two, and the trimmed errors -0.52 to +0.70 mV and -0.42 to
++0.52 mV, each read from a baseline that moved less than 0.1 mV over the read-out and with both
 states read 0.1 mV either side of the flip point.
 
 The same controller against the channel's Verilog-A model, over 1000 seeds of comparator offset,
@@ -205,6 +211,10 @@ gives the statistics below.
 
 Peaking against R·C
 -------------------
+
+The shaper's pulses at SHOUT for hits of 5 to 100 fC at tt:
+
+.. image:: plot_pulses.png
 
 The shaper's time constants are rppd and cap_cmim products, which move from 0.82 to 1.22 of their
 typical value over the corners. The pulse bench takes R·C from an rppd and a cap_cmim drawn as the
@@ -218,7 +228,7 @@ Peaking against R·C), and the row stands in ``signoff/pending``.
 Noise by block
 --------------
 
-From the noise bench of the CI run of LANDING at tt and ss_hot (its post sums each block's device noise sources, 1 kHz to 1 GHz, at SHOUT in operation):
+From the noise bench of the CI run of c83ea11 at tt and ss_hot (its post sums each block's device noise sources, 1 kHz to 1 GHz, at SHOUT in operation):
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +279,7 @@ Over-range behaviour
 
 The over-range bench runs the channel from its operating point with both ladders at their nominal
 codes: an isolated 10 fC hit, then 200 fC and 1 pC, each followed 1 us later by another 10 fC hit.
-Figures from the CI run of LANDING:
+Figures from the CI run of c83ea11:
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +304,11 @@ Figures from the CI run of LANDING:
      - 0.09 / 0.72, open
      - 0.05 / -0.14
      - 0.04 / -0.10
+   * - ready after 200 fC / 1 pC, ns
+     - 142.5 / 141.5
+     - 160.0 / 478.7
+     - 158.6 / 152.2
+     - 123.6 / 123.4
 
 Each over-range hit gives one TIME_DIFF pulse and one reset at every corner. At ss_cold the reset
 switch drains 1 pC only partly within T_R, SHOUT stays below threshold one for about 300 ns after
@@ -387,3 +402,7 @@ time step of 6e-21 s. Rerun outside signoff from the same deck with a largest st
 or with reltol 5e-5, it completed with the figures given above (identical in both reruns);
 with abstol 1e-11 it stopped again at 9.44 us. ``signoff/pending`` lists the stop, the search
 excursion at fast transistors with slow passives and the peaking misses under corner_crossings.
+The crossings were not run again on the one-shot of d4def69 except for the channel and the
+over-range bench at slow, cold and fast passives: the channel completed there (4 hits, ready
+140.7 ns, 2 fC hit ready 163.3 ns, excursion 0.020 mV) and the over-range bench stopped at 0.432 us
+as its first hit's hold-off ended.

@@ -207,7 +207,8 @@ a hit between the thresholds), its transient stops were traced, and CI's CPU tim
        stepping; no repeated operating points in the servo-shift, noise and loop benches; pulse,
        noise and model transients at a 0.5 ns largest step, the time-difference and pile-up
        benches at 2 ns; the channel bench's clock from a gated oscillator and its trtol at 2.
-     - README, CI run time, with both runs' CPU time by ``/usr/bin/time`` and their ratio
+     - README, CI run time, with both runs' CPU time by ``/usr/bin/time`` and their ratio: 0.80,
+       so the budget of three quarters stays open in ``signoff/pending``
    * - After 1 pC at ss_cold the reset switch has about 0.1 V of overdrive, IN is still 7 mV low
        when it opens, the channel is ready only 479 ns after the hit, and a 10 fC hit 1 us later
        fires 0.72 ns late.

@@ -7,8 +7,8 @@ from scipy import integrate
 from .waveform import MeasureError
 
 
-def integrated_rms(frequency, density, low, high):
-    """RMS of a noise density (unit/sqrt(Hz)) between low and high."""
+def checked_density(frequency, density):
+    """Frequency and density as arrays, one-dimensional, finite, rising and not negative."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
@@ -17,6 +17,12 @@ def integrated_rms(frequency, density, low, high):
         raise MeasureError("noise data holds a non-finite value")
     if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
         raise MeasureError("frequency must rise and density must not be negative")
+    return frequency, density
+
+
+def integrated_rms(frequency, density, low, high):
+    """RMS of a noise density (unit/sqrt(Hz)) between low and high."""
+    frequency, density = checked_density(frequency, density)
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise MeasureError("noise data does not span the band")
     keep = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
@@ -148,13 +154,6 @@ def block_shares(pairs, blocks=BLOCKS):
 
 def cumulative_rms(frequency, density):
     """RMS integrated from the first frequency up to each one."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise MeasureError("frequency and density must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("noise data holds a non-finite value")
-    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
-        raise MeasureError("frequency must rise and density must not be negative")
+    frequency, density = checked_density(frequency, density)
     power = integrate.cumulative_trapezoid(density ** 2, frequency, initial=0.0)
     return np.sqrt(power)

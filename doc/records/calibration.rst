@@ -149,5 +149,4 @@ trimmed thresholds. A failed calibration broke its sequence (PARK, FAST at least
 raised CAL_ERR other than its noise-free flip codes call for where the noise cannot move them across an edge
 of the window. Each calibration is a row of build/records/calibration.csv.
 
-Made by ``make record-calibration`` at 2135037 with uncommitted changes to model/nestrak.va, 36.9 CPU minutes
-of simulation, two processes at a time.
+Made by ``make record-calibration`` at c83ea11, 46.2 CPU minutes of simulation, two processes at a time.

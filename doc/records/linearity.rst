@@ -1,7 +1,7 @@
 Model linearity and TIME_DIFF
 -----------------------------
 
-From ``make record-linearity`` at commit e8b03c8, which ran:
+From ``make record-linearity`` at commit c83ea11 with uncommitted changes, which ran:
 
 - ``make record-linearity``
 - ``python3 -m nestrak.records linearity``
@@ -18,20 +18,20 @@ The model bench fitted the Verilog-A model at each corner and wrote its paramete
      - Sensitivity at 10 fC
      - Hit to peak at 5 fC
    * - tt
-     - +0.466 %
-     - 5.128 mV/fC
+     - +0.494 %
+     - 5.131 mV/fC
      - 19.77 ns
    * - ss_cold
-     - +1.618 %
-     - 4.933 mV/fC
-     - 22.45 ns
+     - +1.652 %
+     - 4.936 mV/fC
+     - 22.46 ns
    * - ss_hot
-     - +0.296 %
-     - 4.756 mV/fC
+     - +0.323 %
+     - 4.758 mV/fC
      - 23.21 ns
    * - ff_hot
-     - +0.141 %
-     - 5.195 mV/fC
+     - +0.167 %
+     - 5.198 mV/fC
      - 17.63 ns
 
 The straight line runs through the origin and is fitted over 5 to 100 fC. Deviations are in % of the 100 fC peak. The model is linear by construction (no swing limit), so these figures show its numerical error rather than the shaper's compression.
@@ -44,20 +44,20 @@ The straight line runs through the origin and is fitted over 5 to 100 fC. Deviat
      - Largest deviation, 5 to 100 fC
      - Deviation at 1 fC
    * - tt
-     - 5.1286 mV/fC
-     - +0.0000 % at 89 fC
-     - -0.0000 %
+     - 5.1317 mV/fC
+     - +0.0000 % at 83 fC
+     - +0.0000 %
    * - ss_cold
-     - 4.9330 mV/fC
-     - +0.0000 % at 92 fC
+     - 4.9360 mV/fC
+     - +0.0000 % at 98 fC
      - -0.0000 %
    * - ss_hot
-     - 4.7561 mV/fC
-     - +0.0000 % at 89 fC
+     - 4.7585 mV/fC
+     - +0.0000 % at 95 fC
      - -0.0000 %
    * - ff_hot
-     - 5.1952 mV/fC
-     - +0.0000 % at 92 fC
+     - 5.1987 mV/fC
+     - +0.0000 % at 86 fC
      - -0.0000 %
 
 TIME_DIFF on the model runs from comparator one's output rising through half the supply to comparator two's. The transistor widths are the timediff bench's (whole channel, ladders at their nominal codes) at the same corner.
@@ -73,32 +73,32 @@ TIME_DIFF on the model runs from comparator one's output rising through half the
      - 100 fC, model / transistors (ns)
      - Smallest fall, 1 fC steps
    * - tt
-     - 3.808 / 4.160
-     - 2.034 / 2.122
-     - 1.351 / 1.312
-     - 0.922 / 0.790
-     - 0.722 / 0.582
-     - 2.4 ps
+     - 3.800 / 4.964
+     - 2.027 / 2.901
+     - 1.344 / 2.083
+     - 0.916 / 1.561
+     - 0.715 / 1.356
+     - 2.5 ps
    * - ss_cold
-     - 4.570 / 4.930
-     - 2.347 / 2.335
-     - 1.509 / 1.366
-     - 1.008 / 0.796
-     - 0.787 / 0.558
-     - 2.7 ps
+     - 4.559 / 5.964
+     - 2.339 / 3.350
+     - 1.500 / 2.368
+     - 0.999 / 1.791
+     - 0.777 / 1.562
+     - 2.6 ps
    * - ss_hot
-     - 4.949 / 5.563
-     - 2.502 / 2.628
-     - 1.591 / 1.557
-     - 1.052 / 0.874
-     - 0.820 / 0.607
+     - 4.939 / 6.776
+     - 2.494 / 3.860
+     - 1.582 / 2.765
+     - 1.043 / 2.081
+     - 0.811 / 1.815
      - 2.8 ps
    * - ff_hot
-     - 3.323 / 3.746
-     - 1.824 / 2.103
-     - 1.242 / 1.374
-     - 0.858 / 0.896
-     - 0.674 / 0.693
+     - 3.314 / 4.390
+     - 1.817 / 2.739
+     - 1.235 / 2.012
+     - 0.852 / 1.528
+     - 0.666 / 1.323
      - 2.2 ps
 
 Failures: none.

@@ -1,7 +1,7 @@
 Noise spectrum at SHOUT
 -----------------------
 
-From ``make record-noise`` at commit e8b03c8, which ran ``python3 -m nestrak.records noise`` and ``signoff sim signoff/nestrak.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/noise``. The spectra are the noise bench's .noise at SHOUT in operation (reset open, servo slow), 40 points a decade, on transistors with the extracted preamplifier core. The integral runs from 1 kHz. Every point is in ``build/records/noise_spectrum.csv``.
+From ``make record-noise`` at commit c83ea11, which ran ``python3 -m nestrak.records noise`` and ``signoff sim signoff/nestrak.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/records/noise``. The spectra are the noise bench's .noise at SHOUT in operation (reset open, servo slow), 40 points a decade, on transistors with the extracted preamplifier core. The integral runs from 1 kHz. Every point is in ``build/records/noise_spectrum.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +47,9 @@ From ``make record-noise`` at commit e8b03c8, which ran ``python3 -m nestrak.rec
      - 5.59 / 698.1
      - 6.62 / 839.4
    * - ENC
-     - 0.1386 fC
-     - 0.1154 fC
+     - 0.1385 fC
+     - 0.1153 fC
      - 0.1469 fC
-     - 0.1616 fC
+     - 0.1615 fC
 
 Failures: none.

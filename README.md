@@ -21,7 +21,7 @@ follows A. Pipino et al., "A 28 nm Fast Tracker Front-End for Phase-II ATLAS sMD
 
 ## Results
 
-Figures from the clean-clone CI run of LANDING at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C),
+Figures from the clean-clone CI run of c83ea11 at tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C),
 ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The preamplifier core is its extracted layout;
 every other block is a schematic netlist, and the model rows are the Verilog-A model fitted at each
 corner. Worst is the worst corner's figure. Open rows are in `signoff/pending` with their reasons;
@@ -33,23 +33,23 @@ model's records and the crossings.
 | ENC on 10 pF, reset open | at most 0.2 fC rms | 0.162 (ff_hot) | 0.115 to 0.162 | met (stretch 0.12 missed at three corners) |
 | shaper sensitivity at 10 fC | 4.0 to 6.0 mV/fC | 4.75 (ss_hot) | 4.75 to 5.19 | met |
 | hit to peak, 5 / 100 fC | at most 30 ns | 23.2 / 23.4 (ss_hot) | 17.7 to 23.4 | met |
-| hit to peak against the corner's R·C | -5 to 5% | +8.9 (ff_hot) | -5.6 to +8.9 | open after three attempts |
-| shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.26 (tt) | tt | met |
-| TIME_DIFF at 5 fC | at most 20 ns | 6.79 (ss_hot) | 4.39 to 6.79 | met |
+| hit to peak against the corner's R·C | -5 to 5% | +9.0 (ff_hot) | -5.6 to +9.0 | open after three attempts |
+| shaper linearity, 5 to 100 fC (stretch) | at most 2% | 0.25 (tt) | tt | met |
+| TIME_DIFF at 5 fC | at most 20 ns | 6.78 (ss_hot) | 4.39 to 6.78 | met |
 | TIME_DIFF falls with charge | at least 0 ns | 0.204 (tt) | 0.204 to 0.267 | met |
-| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.165 (ss_cold) | -0.165 to -0.072 | met |
+| pile-up shift, 5 fC 250 ns after 100 fC | -1 to 1 ns | -0.155 (ss_cold) | -0.155 to -0.072 | met |
 | whole channel, hits handled | 4 of 4 | 4 | every corner | met |
 | hit to ready | at most 200 ns | 170.3 (ss_cold) | 136.5 to 170.3 | met |
-| 2 fC hit, ended by the 25 ns time-out, to ready | at most 200 ns | 196.7 (ss_cold) | 158.3 to 196.7 | met |
+| 2 fC hit, ended by the 25 ns time-out, to ready | at most 200 ns | 196.7 (ss_cold) | 158.4 to 196.7 | met |
 | 2 fC hit ended by the time-out | 1 | 1 | every corner | met |
 | hits of 200 fC and 1 pC: one TIME_DIFF within 1 ns of comparator one, one reset; no stray pulse | 2; 0 | 2; 0 | every corner | met |
-| 10 fC hit 1 us after an over-range hit: width / firing shift | ±0.3 / ±0.5 ns | 0.09 / 0.72 (ss_cold) | 0.04 to 0.09 / -0.18 to 0.72 | width met; firing shift open at ss_cold |
+| 10 fC hit 1 us after an over-range hit: width / firing shift | ±0.3 / ±0.5 ns | 0.09 / 0.72 (ss_cold) | 0.04 to 0.09 / -0.18 to 0.72 | width met; firing shift open at ss_cold after three attempts |
 | start-up | at most 2 us | 1.93 (ss_cold) | 1.02 to 1.93 | met |
 | baseline excursion during the search | at most 0.1 mV | 0.313 (ss_cold) | 0.021 to 0.313 | open at ss_cold after four attempts |
 | baseline drift in the 2 us after DONE | at most 0.1 mV | 0.082 (ff_hot) | 0.027 to 0.082 | met |
 | thresholds after trim, 6 seeds a corner | -1 to 1 mV | +0.70 (ss_cold sample 4) | -0.52 to +0.70 | met |
-| window margins down / up, 6 seeds a corner | at least 0 mV | 19.8 (ff_hot) / 22.5 (ss_hot) | 19.8 to 23.3 / 22.5 to 27.2 | met |
-| DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.035 (ff_hot) | 0.011 to 0.035 | met |
+| window margins down / up, 6 seeds a corner | at least 0 mV | 19.8 (ff_hot) / 22.5 (ss_hot) | 19.8 to 23.2 / 22.5 to 27.2 | met |
+| DC shift between the servo's modes, 6 seeds a corner | -0.1 to 0.1 mV | 0.033 (ff_hot) | 0.011 to 0.033 | met |
 | servo share of the output noise power | at most 10% | 1.47 (ss_hot) | 1.38 to 1.47 | met |
 | calibration-state noise | at most 0.25 mV rms | 0.245 (ff_hot) | 0.194 to 0.245 | met |
 | supply current at 1.2 V, 27 C | at most 3.8 mA | 2.79 | tt | met |
@@ -69,7 +69,35 @@ control nets) were each caught in the same run.
 
 ## CI run time
 
-CIRUNTIME
+`.ci/run` on a clean clone with `../shared` beside it, an empty HOME and CI=true, timed with
+`/usr/bin/time -v` on one machine with 8 cores (AMD EPYC, one thread a core):
+
+| Commit | CPU time, user + system | Wall time |
+|---|---|---|
+| 4e79c7d, before this work | 6230 + 52 = 6282 s (104.7 min) | 15 min 49 s |
+| c83ea11 | 4944 + 58 = 5002 s (83.4 min) | 12 min 33 s |
+
+The ratio is 0.80, against the three quarters asked for, so the CPU budget stays open in
+`signoff/pending`. The two runs came two hours apart on the same machine with other runs between
+them, and clean-clone runs of intermediate commits on it took between 4865 and 5979 s; on a
+machine of the same kind in an earlier session 4e79c7d took 8057 s.
+
+Minutes of each bench in the run of c83ea11, each run folder from its first file to its last
+(which includes waiting for its simulator under CI's load):
+
+| Bench | Minutes | | Bench | Minutes |
+|---|---|---|---|---|
+| trim (24 samples) | 26.7 | | noise | 2.4 |
+| channel | 22.4 | | model | 1.8 |
+| over-range | 6.9 | | pulse | 1.7 |
+| timediff | 5.9 | | servo shift (24 samples) | 1.7 |
+| loop | 4.1 | | faults (four) | 3.7 |
+| pile-up | 3.4 | | current, logic | 0.3 |
+| flow | 2.8 | | | |
+
+The same sums for 4e79c7d were trim 35.8, channel 23.8, servo shift 11.0, noise 9.0, pulse 6.6,
+model 4.8, timediff 4.3, loop 3.8, pile-up 2.7, flow 2.7 and faults 5.7 minutes. A machine with 2
+cores would take about 42 minutes of wall time for c83ea11.
 
 ## Sign-off
 
