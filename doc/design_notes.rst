@@ -421,8 +421,8 @@ PARK has fallen, which the post checks, and the deck sets xtrtol to 7 instead of
 that ngspice imposes on a deck with co-simulated parts. The trim deck at tt takes 2990 time points
 instead of 6039, and the errors, flip points and windows are unchanged at all four corners
 (``signoff sim signoff/nestrak.toml trim --samples 2`` at each corner, fd6049c against 4e79c7d).
-The channel bench takes its clock from a gated digital oscillator in the same way but keeps the
-trtol of 1 (Transient stops in the one-shot).
+The channel bench takes its clock from a gated digital oscillator in the same way, with a trtol
+of 2 (Transient stops in the one-shot).
 
 Every tran, ac and noise command solves its own operating point, about 1700 Newton iterations of
 gmin stepping in these decks. The servo-shift bench takes each state's operating point from the

@@ -190,7 +190,8 @@ a hit between the thresholds), its transient stops were traced, and CI's CPU tim
      - serious
      - Latches held by levels of the large ramp capacitors where a retry could leave them
        inconsistent, start acknowledged by a delayed busy, 10 fF on every stack node, timer sources
-       steered to ground while their ramps are held; the channel bench keeps ngspice's trtol of 1.
+       steered to ground while their ramps are held; the channel bench runs at a trtol of 2, which
+       completed at the four corners where 7 stopped.
      - over-range bench with the channel bench's step settings at four corners; the crossing runs;
        a stand-alone deck of the one-shot, 36 runs of 30 random hits (design notes, Transient stops
        in the one-shot)
