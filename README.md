@@ -79,7 +79,8 @@ control nets) were each caught in the same run.
 
 The ratio is 0.80, against the three quarters asked for, so the CPU budget stays open in
 `signoff/pending`. The two runs came two hours apart on the same machine with other runs between
-them, and clean-clone runs of intermediate commits on it took between 4865 and 5979 s; on a
+them, clean-clone runs of intermediate commits on it took between 4865 and 5979 s, and one of
+d73823a, whose benches are those of c83ea11, took 5704 s (14 min 18 s of wall time); on a
 machine of the same kind in an earlier session 4e79c7d took 8057 s.
 
 Minutes of each bench in the run of c83ea11, each run folder from its first file to its last
